@@ -1,0 +1,139 @@
+# ============================================================================
+# ngspice.tcl          batched ngspice runs and their printed figures
+# ============================================================================
+
+namespace eval ngspice {
+    variable corners {
+        tt_025C_0v40 {process tt vdd 0.40 temp 25}
+        ss_000C_0v36 {process ss vdd 0.36 temp 0}
+        ff_100C_0v44 {process ff vdd 0.44 temp 100}
+        sf_000C_0v36 {process sf vdd 0.36 temp 0}
+        fs_000C_0v36 {process fs vdd 0.36 temp 0}
+    }
+
+    # Default gmin passes 0.4 pA per junction at 0.40 V, more than a cell leaks at ss
+    variable options "gmin=1e-15 abstol=1e-15"
+}
+
+# ----------------------------------------------------------------------------
+# Corners and deck header
+# ----------------------------------------------------------------------------
+
+proc ngspice::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name"
+    }
+    return [dict get $corners $name]
+}
+
+proc ngspice::models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set path [file join $::env(PDK_ROOT) $pdk libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "device models not found: $path"
+    }
+    return $path
+}
+
+proc ngspice::header {corner_name} {
+    variable options
+    set corner [corner $corner_name]
+    set lines [list]
+    lappend lines ".lib [models] [dict get $corner process]"
+    lappend lines ".option $options"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Run one deck and read its figures
+# ----------------------------------------------------------------------------
+
+# Runs deck_path in its own folder with one thread, returns the log text.
+# A non-zero exit, a missing log or an ngspice error line stops with the deck's name.
+proc ngspice::run {deck_path {limit_seconds 1800}} {
+    set folder [file dirname [file normalize $deck_path]]
+    set deck [file tail $deck_path]
+    set log [file join $folder [file rootname $deck].out]
+    if {![file isdirectory $folder]} {
+        error "ngspice run folder not found: $folder"
+    }
+    file delete -force $log
+
+    # ngspice resolves the deck and writes its side files in the working
+    # folder, so the run changes into the deck's folder and back.
+    set caller [pwd]
+    cd $folder
+    set status [catch {
+        exec timeout $limit_seconds ngspice -b $deck -o $log </dev/null 2>@1
+    } message options]
+    cd $caller
+    if {![file exists $log]} {
+        error "ngspice wrote no log for $deck_path: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {$code eq "124"} {
+            error "ngspice timed out on $deck_path"
+        }
+        error "ngspice failed on $deck_path: [lindex [split [string trim $message] \n] end]"
+    }
+    check_log $text $deck_path
+    return $text
+}
+
+# Rejects the error and failure lines ngspice prints while still exiting 0.
+proc ngspice::check_log {text deck_name} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|\yfailed\y|could not find a valid modelname|timestep too small|singular matrix|out of interval} $line]} {
+            error "ngspice error in $deck_name: [string trim $line]"
+        }
+    }
+}
+
+# Returns a dict of every "name = number" line; a name given as wanted but
+# missing, or a value that is not a number, is an error.
+proc ngspice::figures {text {wanted {}} {source "ngspice output"}} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name value]} {
+            continue
+        }
+        if {![finite $value]} {
+            if {$name in $wanted} {
+                error "$source: $name is not a number: $value"
+            }
+            continue
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    foreach name $wanted {
+        if {![dict exists $result $name]} {
+            error "$source: no value for $name"
+        }
+    }
+    return $result
+}
+
+# Tcl reads nan and inf as doubles, which ngspice prints after a failed measure.
+proc ngspice::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) <= 1.7976931348623157e308}]
+}
+
+proc ngspice::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

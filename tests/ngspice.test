@@ -1,0 +1,37 @@
+# ============================================================================
+# ngspice.test         figure reader and log checks of tcl/ngspice.tcl
+# ============================================================================
+
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl ngspice.tcl]
+
+test figures-read {name = value lines become a dict} -body {
+    ngspice::figures "tphl                =  6.724330e-07 targ=  1.6e-06\nidc = 1.5\n" {tphl idc}
+} -result {tphl 6.72433e-7 idc 1.5}
+
+test figures-missing {a wanted figure that was not printed fails} -body {
+    ngspice::figures "idc = 1.5\n" {idc ioff}
+} -returnCodes error -match glob -result {*no value for ioff}
+
+test figures-garbled {a wanted figure that is not a number fails} -body {
+    ngspice::figures "ioff = 1.2.3e\n" {ioff}
+} -returnCodes error -match glob -result {*ioff is not a number*}
+
+test log-error {an error line in the log fails} -body {
+    ngspice::check_log "Error: unknown subckt: x1 a b foo\n" deck.sp
+} -returnCodes error -match glob -result {ngspice error in deck.sp*}
+
+test log-model {a size with no model fails} -body {
+    ngspice::check_log "could not find a valid modelname\n" deck.sp
+} -returnCodes error -match glob -result {*modelname*}
+
+test corner-unknown {an unknown corner fails} -body {
+    ngspice::corner nokit_tt
+} -returnCodes error -result {unknown corner nokit_tt}
+
+test run-missing {a deck that does not exist fails} -body {
+    ngspice::run [file join [tcltest::configure -tmpdir] no_such_deck.sp]
+} -returnCodes error -match glob -result {ngspice*}
+
+cleanupTests
