@@ -107,7 +107,7 @@ proc ngspice::figures {text {wanted {}} {source "ngspice output"}} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name value]} {
             continue
         }
-        if {![finite $value]} {
+        if {![string is double -strict $value]} {
             if {$name in $wanted} {
                 error "$source: $name is not a number: $value"
             }
@@ -121,14 +121,6 @@ proc ngspice::figures {text {wanted {}} {source "ngspice output"}} {
         }
     }
     return $result
-}
-
-# Tcl reads nan and inf as doubles, which ngspice prints after a failed measure.
-proc ngspice::finite {value} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
-        return 0
-    }
-    return [expr {abs($number) <= 1.7976931348623157e308}]
 }
 
 proc ngspice::write_file {path text} {

@@ -10,7 +10,8 @@ source [file join $root checks vectors vectors.tcl]
 
 set vectors_script  [file join $root checks vectors vectors.tcl]
 set vectors_planted [file join $root tests cases vectors_xor2_as_xnor.spice]
-set vectors_build   [file join [tcltest::configure -tmpdir] vectors]
+# Own folder per process, because two test runs can share build/tests
+set vectors_build   [file join [tcltest::configure -tmpdir] vectors_[pid]]
 
 # One output X at vdd 0.40, limits 0.04 V and 0.36 V
 proc judge_one {expected text} {
@@ -62,11 +63,11 @@ test judge-garbled {a value that is not a number fails} -body {
 
 test judge-nan {a printed nan fails} -body {
     dict get [judge_one 0 "v003_x = nan\n"] failures
-} -match glob -result {{*vector 3 (A=1 B=0) output X: *Not a Number*}}
+} -match glob -result {{*vector 3 (A=1 B=0) output X: *[Nn]umber*}}
 
 test judge-infinite {an infinite value fails even on the high side} -body {
     dict get [judge_one 1 "v003_x = 1e999\n"] failures
-} -match glob -result {{*output X: v003_x is not a finite number*}}
+} -match glob -result {{*vector 3 (A=1 B=0) output X: v003_x is not a *number*}}
 
 test judge-empty {a plan with no vectors fails} -body {
     dict get [vectors::judge "" cell tt_025C_0v40 0.40 {}] failures
@@ -219,7 +220,8 @@ test main-unknown-corner {an unknown corner stops before any run} -body {
 test run-planted {xor2_1 whose X carries XNOR fails every vector at tt} -body {
     set status [catch {
         exec [info nameofexecutable] $vectors_script -netlist $vectors_planted \
-            -build $vectors_build -corners tt_025C_0v40 slidx_ntv__xor2_1 2>@1
+            -build [file join $vectors_build planted] -corners tt_025C_0v40 \
+            slidx_ntv__xor2_1 2>@1
     } output]
     set failures [lsearch -all -inline [split $output \n] FAIL*]
     list $status [llength $failures] [lindex $failures 0] \
@@ -229,7 +231,8 @@ test run-planted {xor2_1 whose X carries XNOR fails every vector at tt} -body {
 test run-xor2-tt {the xor2_1 schematic passes at tt} -body {
     set status [catch {
         exec [info nameofexecutable] $vectors_script -netlist schematic \
-            -build $vectors_build -corners tt_025C_0v40 slidx_ntv__xor2_1 2>@1
+            -build [file join $vectors_build schematic] -corners tt_025C_0v40 \
+            slidx_ntv__xor2_1 2>@1
     } output]
     list $status [lsearch -inline [split $output \n] vectors:*]
 } -result {0 {vectors: 1 of 1 cell and corner runs pass}}

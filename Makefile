@@ -1,0 +1,96 @@
+# ============================================================================
+# Makefile             slidx_ntv build, checks and sign-off
+# ============================================================================
+
+CELLS    := slidx_ntv__xor2_1 slidx_ntv__xnor2_1
+CORNERS  := tt_025C_0v40 ss_000C_0v36 ff_100C_0v44
+SKEWED   := sf_000C_0v36 fs_000C_0v36
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG   := signoff/ntv.toml
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all layout extract verilog views device vectors lvtn_hvtp test signoff check clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: layout extract verilog
+
+# ----------------------------------------------------------------------------
+# Layout: Magic Tcl for each cell, GDS, .mag and LEF
+# ----------------------------------------------------------------------------
+
+layout: $(GDS)
+
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl tcl/template.tcl
+	@mkdir -p build/log
+	$(MAGIC) $< > build/log/layout_$*.txt 2>&1 </dev/null || (tail -20 build/log/layout_$*.txt; exit 1)
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# ----------------------------------------------------------------------------
+# Verilog models
+# ----------------------------------------------------------------------------
+
+verilog: build/verilog/slidx_ntv.v
+
+build/verilog/slidx_ntv.v: tcl/write_verilog.tcl checks/vectors/functions.tcl
+	tclsh tcl/write_verilog.tcl $@ $(CELLS)
+
+# Committed views are copied from the build only here
+views: layout verilog
+	@mkdir -p lef verilog
+	cp $(LEF) lef/
+	cp build/verilog/slidx_ntv.v verilog/
+
+# ----------------------------------------------------------------------------
+# Extraction through the sign-off command
+# ----------------------------------------------------------------------------
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+	signoff extract $(CONFIG) $*
+
+# ----------------------------------------------------------------------------
+# Studies and own checks
+# ----------------------------------------------------------------------------
+
+device:
+	tclsh studies/device/device_study.tcl
+
+vectors:
+	tclsh checks/vectors/vectors.tcl -netlist schematic \
+	    -corners "$(CORNERS) $(SKEWED)" $(CELLS)
+
+lvtn_hvtp: layout
+	tclsh checks/lvtn_hvtp/lvtn_hvtp.tcl $(GDS)
+
+test:
+	tclsh tests/all.tcl
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+signoff: layout verilog
+	signoff run $(CONFIG)
+
+# Every step runs even after a failure, so one CI run shows them all
+STEPS := layout extract verilog test device vectors lvtn_hvtp signoff
+
+check:
+	@mkdir -p build; rm -f build/minutes.txt; failed=""; \
+	for step in $(STEPS); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || failed="$$failed $$step"; \
+	    end=$$(date +%s); \
+	    awk -v s=$$step -v t=$$((end - start)) 'BEGIN {printf "%-10s %5.1f min\n", s, t / 60}' >> build/minutes.txt; \
+	done; \
+	echo; echo "== minutes on $$(nproc) cores"; cat build/minutes.txt; \
+	if [ -n "$$failed" ]; then echo "check failed:$$failed"; exit 1; fi
+
+clean:
+	rm -rf build
