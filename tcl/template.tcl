@@ -17,7 +17,7 @@ namespace eval template {
     variable nsdm_top   1.015
     variable psdm_bot   1.355
 
-    # Device rows
+    # Device rows; NMOS from 0.37 um keeps lvtn 0.38 um from its mirror across VGND
     variable n_bot      0.37
     variable n_width    0.42
     variable n_length   0.35
@@ -39,7 +39,10 @@ namespace eval template {
     variable gap_contact 0.34
     variable gap_series 0.25
     variable gap_break  0.90
-    variable side       0.45
+
+    # Gates keep 0.56 um from the sides, so the lvtn grown around them stays
+    # below 0.92 um within 0.38 um of an edge, clear of a kit neighbour's hvtp
+    variable side       0.56
 
     # Gate pads sit between the rows; every pad has the same height
     variable pad_y      1.115

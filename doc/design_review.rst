@@ -1,0 +1,118 @@
+=====================
+Design review results
+=====================
+
+1. First review
+===============
+
+The plan was reviewed before any design work, and the plan and the locked specification were fixed
+as below. A row whose test or run has not landed stands in ``signoff/pending`` as ``review:R<n>``.
+The table gives each failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A cut retention path passed the first hold test, because a short clock pulse lifts a
+       floating SB only slightly and D toggling refreshes it.
+     - high
+     - Hold test in the evaluation phase with D changed once and a 0.20 V dip for 100 CLK-to-Q
+       delays. SB, RB, S and R are labelled in the flop's top cell.
+     - Not landed (flop not drawn). Row ``review:R1``.
+   * - R2
+     - lvtn grown 0.18 um around an NMOS at the kit's height meets its mirror across VGND at
+       0.11 um (lvtn.2), and the sign-off deck lacks lvtn.9 against the kit's hvtp.
+     - high
+     - Bottom keep-out of 0.37 um and an lvtn-top limit near the sides in the template, and an own
+       lvtn.9 check on abutment arrays.
+     - ``signoff run`` abutment (rows sharing rails), ``make lvtn_hvtp`` on every cell beside the
+       seven neighbours, and ``tests/lvtn_hvtp.test`` (cases just inside and outside 0.38 um, and
+       a pair with NMOS from y = 0.235 um that fails lvtn.2 when stacked).
+   * - R3
+     - SB and RB were judged after the precharge had reset them, so an intact flop failed.
+     - high
+     - SB and RB are judged at the end of the phase that holds the pulse.
+     - Not landed (noise bench not written). Row ``review:R3``.
+   * - R4
+     - The kit's dfxtp_1 does not capture at 0.40 V, so its noise range is undefined and a flop
+       that never switches would read as immune.
+     - medium
+     - One absolute range for both flops, capture proved first (works = 0 otherwise), and curves
+       taken at the kit flop's lowest working supply.
+     - Not landed (noise bench not written). Row ``review:R4``.
+   * - R5
+     - Broad locked pending rows let a regression in a landed cell stand as open.
+     - medium
+     - Locked rows narrowed to single cells, spec rows and faults.
+     - ``signoff lock`` and ``signoff run`` on every CI run. The project's list holds no row for
+       xor2_1 or xnor2_1 in drc, abutment, lvs, pex, lef, original or logic.
+   * - R6
+     - Power-up with CLK high can start in SB = RB = 0 with a path from VDD to ground.
+     - medium
+     - Power-up bench for CLK high and low and both values of D at every corner.
+     - Not landed (flop not drawn). Row ``review:R6``.
+   * - R7
+     - A 1 ms settle limit stopped the supply search by speed, and sf and fs gated nothing.
+     - medium
+     - Bisection to 5 mV with 10 ms a vector and the cause recorded, and a CI-gating check of every
+       cell's vectors at sf and fs.
+     - ``make vectors`` in ``make check`` (tt, ss, ff, sf and fs) with ``tests/vectors.test``. The
+       supply search is not written yet. Row ``review:R7``.
+   * - R8
+     - ngspice's default gmin of 1e-12 S passes more current than a cell leaks at ss.
+     - medium
+     - gmin and abstol of 1e-15 in every deck and in the ``[spice]`` options.
+     - ``tests/options.test`` holds ``tcl/ngspice.tcl`` to ``signoff/ntv.toml``. The leakage path
+       of the characteriser is not written yet. Row ``review:R8``.
+   * - R9
+     - Ten neighbours gave 610 junctions, past the 500 of an ordinary run.
+     - medium
+     - Seven neighbours.
+     - ``signoff run`` abutment item ``rows_2.72um``, 66 junctions in 13 rows with two cells.
+   * - R10
+     - Budgets rested on unmeasured seconds per run, and the default step follows the print
+       interval.
+     - medium
+     - Device study measures seconds per run, the hold bench is separate from the curve, and every
+       deck sets its maximum step.
+     - ``make device`` (seconds per transient at each corner) and ``doc/budget.rst``. The
+       characterisation and hold budgets are not measured yet. Row ``review:R10``.
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave the cases below. Neither part exists yet,
+so neither case was simulated. The rule of each fix is written into the characterisation plan
+(``doc/characterisation.rst``), and each case stands as a ``review:S<n>`` row until its test lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With no minimum clock pulse width, a 1 us low phase at ss leaves SB near ground, so the old
+       value is kept while setup and hold are met.
+     - high
+     - Minimum CLK high and low widths measured at every corner for both data changes, written as
+       min_pulse_width in Liberty and ``$width`` in the specify block.
+     - Not landed (characteriser not written). Row ``review:S1``. A test just short of each
+       width is part of the characteriser's tests.
+   * - S2
+     - Setup and hold found at capture failure sit on the metastable edge, where CLK to Q is
+       several times the tabulated delay.
+     - high
+     - Setup and hold taken where CLK to Q grows by 10 % over its settled value, with correct
+       capture.
+     - Not landed (characteriser not written). Row ``review:S2``. The delay is tested at the
+       written constraint.

@@ -1,0 +1,58 @@
+# slidx_ntv
+
+slidx_ntv is a library of near-threshold standard cells for SKY130. The cells work at 0.40 V ±10 %
+and sit in the 2.72 um rows of sky130_fd_sc_hd beside the kit's own cells (site unithd, 0.48 um met1
+rails, pins on li1, the kit's tap cell). Every NMOS is nfet_01v8_lvt at L = 0.35 um and every PMOS is
+pfet_01v8 at L = 0.15 um. Layouts are painted by Magic Tcl scripts, and the Verilog and LEF views are
+written by Tcl.
+
+## 1. Cells
+
+The table lists the cells that are drawn and pass the drawn checks.
+
+| cell                | function          | size (um)   | transistors |
+|---------------------|-------------------|-------------|-------------|
+| slidx_ntv__xor2_1   | X = A ^ B         | 5.52 × 2.72 | 12          |
+| slidx_ntv__xnor2_1  | Y = !(A ^ B)      | 5.52 × 2.72 | 12          |
+
+The flop (dfxbp_1, dfxbp_2), xor2_2, xnor2_2, xor3_1, xor3_2, eq2_1 and eq2_2 are not drawn yet.
+Each stands as a row in `signoff/pending`.
+
+## 2. Commands
+
+| command      | does                                                                 |
+|--------------|----------------------------------------------------------------------|
+| `make`       | builds every view from source under `build/` (layout, GDS, LEF, extracted netlists, Verilog) |
+| `make check` | runs the tests, the device study, the vector check at five corners, the lvtn.9 check and `signoff run signoff/ntv.toml`, and prints the minutes of each step |
+| `make views` | copies the built LEF and Verilog into `lef/` and `verilog/`         |
+
+`make check` is the test command, and `.ci/run` calls it. It needs `PDK_ROOT` pointing at a folder
+that holds sky130A (the default is /opt/pdk).
+
+## 3. Sign-off
+
+Sign-off is the command `signoff`, installed on the machine (read `signoff help`). The project
+needs it, configures it in `signoff/ntv.toml`, and includes the locked specification
+`signoff/ntv.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. Every item that is
+not met stands in `signoff/pending`, which CI prints on every run.
+
+## 4. Tools
+
+The tools come with the machine image: Magic, ngspice, KLayout, Netgen, `signoff` and the sky130A
+kit. `.ci/run` installs Debian's tcl, tcllib, make, rsync and git. No package that the
+requirements name has been replaced by another.
+
+## 5. Layout
+
+| path                        | contents                                   |
+|-----------------------------|--------------------------------------------|
+| `cells/CELL/CELL.spice`     | schematic, written apart from the layout    |
+| `cells/CELL/CELL.tcl`       | Magic Tcl layout script                     |
+| `tcl/template.tcl`          | cell template (rails, wells, device columns, wiring) |
+| `tcl/ngspice.tcl`           | corners and batched ngspice runs            |
+| `studies/device/`           | device study                               |
+| `checks/vectors/`           | function check at tt, ss, ff, sf and fs    |
+| `checks/lvtn_hvtp/`         | lvtn.9 check on abutment arrays             |
+| `lef/`, `verilog/`          | committed views, generated                  |
+| `doc/`                      | datasheet notes, review results and budgets |
+| `tests/`                    | tcltest files, `tests/cases/` and `tests/fixtures/` |
