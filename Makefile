@@ -36,7 +36,7 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl tcl/template.tcl
 
 verilog: build/verilog/slidx_ntv.v
 
-build/verilog/slidx_ntv.v: tcl/write_verilog.tcl checks/vectors/functions.tcl
+build/verilog/slidx_ntv.v: tcl/write_verilog.tcl cells/functions.tcl
 	tclsh tcl/write_verilog.tcl $@ $(CELLS)
 
 # Committed views are copied from the build only here
@@ -61,8 +61,10 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 device:
 	tclsh studies/device/device_study.tcl
 
-vectors:
-	tclsh checks/vectors/vectors.tcl -netlist schematic \
+vectors: extract
+	tclsh checks/vectors/vectors.tcl -netlist schematic -build build/vectors/schematic \
+	    -corners "$(CORNERS) $(SKEWED)" $(CELLS)
+	tclsh checks/vectors/vectors.tcl -netlist extracted -build build/vectors/extracted \
 	    -corners "$(CORNERS) $(SKEWED)" $(CELLS)
 
 lvtn_hvtp: layout

@@ -414,6 +414,7 @@ proc template::frame {ports} {
     # Implants follow the kit's bands, so they meet a neighbour's edge to edge
     property MASKHINTS_NSDM "0 [iu -$well_ext] [iu $w] [iu $nsdm_top]"
     property MASKHINTS_PSDM "0 [iu $psdm_bot] [iu $w] [iu [expr {$height + $well_ext}]]"
+    property MASKHINTS_STDCELL "0 0 [iu $w] [iu $height]"
 
     # Supply pins
     pin VGND metal1 0 -$rail_half $w $rail_half [lsearch $ports VGND] bidirectional ground

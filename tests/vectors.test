@@ -10,6 +10,7 @@ source [file join $root checks vectors vectors.tcl]
 
 set vectors_script  [file join $root checks vectors vectors.tcl]
 set vectors_planted [file join $root tests cases vectors_xor2_as_xnor.spice]
+
 # Own folder per process, because two test runs can share build/tests
 set vectors_build   [file join [tcltest::configure -tmpdir] vectors_[pid]]
 
@@ -98,8 +99,10 @@ test judge-worst-last {the smaller margin wins when it comes last} -body {
 test judge-levels {the highest low and the lowest high are kept} -body {
     set result [vectors::judge "v000_x = 0.02\nv001_x = 0.39\nv002_x = 0.001\n" \
         cell tt_025C_0v40 0.40 $judge_checks]
-    dict get $result levels
-} -result {X {low 0.02 high 0.39}}
+    set levels [dict get $result levels X]
+    list [dict get $levels low] [dict get $levels high] \
+        [format %.3f [dict get $levels margin]]
+} -result {0.02 0.39 0.020}
 
 # ----------------------------------------------------------------------------
 # Functions and vector order
@@ -216,6 +219,17 @@ test main-unknown-corner {an unknown corner stops before any run} -body {
 # ----------------------------------------------------------------------------
 # Simulated runs
 # ----------------------------------------------------------------------------
+
+test run-no-netlist {a missing netlist fails its runs by cell and corner} -body {
+    set status [catch {
+        exec [info nameofexecutable] $vectors_script \
+            -netlist [file join $vectors_build none "{cell}.spice"] \
+            -build [file join $vectors_build none] -corners {tt_025C_0v40 sf_000C_0v36} \
+            slidx_ntv__xor2_1 2>@1
+    } output]
+    list $status [lsort [lsearch -all -inline [split $output \n] FAIL*]] \
+        [lsearch -inline [split $output \n] vectors:*]
+} -match glob -result {1 {{FAIL slidx_ntv__xor2_1 sf_000C_0v36: *not found: */none/slidx_ntv__xor2_1.spice} {FAIL slidx_ntv__xor2_1 tt_025C_0v40: *}} {vectors: 0 of 2 cell and corner runs pass}}
 
 test run-planted {xor2_1 whose X carries XNOR fails every vector at tt} -body {
     set status [catch {

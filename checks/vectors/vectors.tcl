@@ -4,13 +4,15 @@
 # ============================================================================
 # usage: tclsh checks/vectors/vectors.tcl ?-netlist schematic|extracted|PATH?
 #            ?-corners LIST? ?-build DIR? ?-jobs N? CELL ...
+# A PATH may hold {cell}, which stands for each cell's name.
 
 namespace eval vectors {
     variable here   [file dirname [file normalize [info script]]]
     variable root   [file dirname [file dirname $here]]
     variable script [file join $here vectors.tcl]
 
-    # Seconds each vector is held, by process
+    # Seconds each vector is held, by process. The slow corners hold 50 us
+    # because xor2_1 already takes 9 us to cross half VDD at sf with 2 fF.
     variable steps {
         tt 5e-6
         ff 2e-6
@@ -18,13 +20,15 @@ namespace eval vectors {
         sf 50e-6
         fs 50e-6
     }
+
+    # Time points per step at the maximum time step
     variable points   100
     variable load     2e-15
     variable supplies {VPWR vpwr VPB vpwr VGND 0 VNB 0}
 }
 
 source [file join $vectors::root tcl ngspice.tcl]
-source [file join $vectors::here functions.tcl]
+source [file join $vectors::root cells functions.tcl]
 
 # ----------------------------------------------------------------------------
 # Cell function and ports
@@ -286,6 +290,10 @@ proc vectors::judge {text cell corner vdd checks} {
                 || (!$expected && $level > [dict get $levels $output $side])} {
             dict set levels $output $side $level
         }
+        if {![dict exists $levels $output margin]
+                || $distance < [dict get $levels $output margin]} {
+            dict set levels $output margin $distance
+        }
         if {$margin eq "" || $distance < $margin} {
             set margin $distance
             set worst "vector $label output $output"
@@ -374,7 +382,7 @@ proc vectors::collect {pipe cell corner} {
     set statuses($cell,$corner) [catch {close $pipe}]
     incr running -1
     foreach line [split $outputs($cell,$corner) \n] {
-        if {[string match FAIL* $line]} {
+        if {$line ne "" && ![string match "result *" $line]} {
             puts $line
         }
     }
@@ -382,7 +390,10 @@ proc vectors::collect {pipe cell corner} {
 }
 
 proc vectors::millivolts {value} {
-    return [expr {$value eq "" ? "-" : [format %.1f [expr {1000.0 * $value}]]}]
+    if {$value eq ""} {
+        return -
+    }
+    return [format %.2f [expr {1000.0 * $value}]]
 }
 
 proc vectors::report {cells corners} {
@@ -415,7 +426,7 @@ proc vectors::report {cells corners} {
                 puts [format "%-22s %-14s %7d %8.1f %-6s %9s %9s %11s  %s" \
                     $cell $corner [dict get $result vectors] [dict get $result seconds] \
                     $output [millivolts $low] [millivolts $high] \
-                    [millivolts [dict get $result margin]] $verdict]
+                    [millivolts [dict get $sides margin]] $verdict]
             }
         }
     }
@@ -430,7 +441,8 @@ proc vectors::report {cells corners} {
 
 proc vectors::usage {} {
     puts stderr "usage: tclsh checks/vectors/vectors.tcl ?-netlist schematic|extracted|PATH?\
-        ?-corners LIST? ?-build DIR? ?-jobs N? CELL ..."
+        ?-corners LIST? ?-build DIR? ?-jobs N? CELL ...\nA PATH may hold {cell},\
+        which stands for each cell's name."
     return 2
 }
 

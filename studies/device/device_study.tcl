@@ -139,6 +139,24 @@ proc study::tran_deck {corner} {
 # Reading the logs
 # ----------------------------------------------------------------------------
 
+# Tcl takes nan and inf for doubles, and ngspice prints them after a bad run
+proc study::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) <= 1.7976931348623157e308}]
+}
+
+proc study::figures {text wanted source} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name value]
+                && $name in $wanted && ![finite $value]} {
+            error "$source: $name is not a number: $value"
+        }
+    }
+    return [ngspice::figures $text $wanted $source]
+}
+
 # Returns the sweep figures in A/um. An on-current must be resolved and
 # exceed the off-current; an off-current may sit inside +-abstol.
 proc study::read_sweep {text source} {
@@ -147,7 +165,7 @@ proc study::read_sweep {text source} {
     variable lengths
     variable abstol
     ngspice::check_log $text $source
-    set figures [ngspice::figures $text [sweep_names] $source]
+    set figures [figures $text [sweep_names] $source]
     foreach {device model} $devices {
         foreach width $widths {
             foreach length $lengths {
@@ -174,9 +192,9 @@ proc study::read_sweep {text source} {
 proc study::read_tran {text corner source} {
     variable settle
     ngspice::check_log $text $source
-    set figures [ngspice::figures $text {tphl tplh vlow vhigh} $source]
+    set figures [figures $text {tphl tplh vlow vhigh} $source]
     set vdd [dict get [ngspice::corner $corner] vdd]
-    set half_period [expr {1000 * [time_unit $corner]}]
+    set half_period [format %.6g [expr {1000 * [time_unit $corner]}]]
     foreach delay {tphl tplh} {
         set value [dict get $figures $delay]
         if {$value <= 0 || $value >= $half_period} {
@@ -198,7 +216,7 @@ proc study::read_tran {text corner source} {
         if {![regexp -line "^\\s*$label\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
             error "$source: no value for $label"
         }
-        if {![string is double -strict $value] || $value < 0} {
+        if {![finite $value] || $value < 0} {
             error "$source: $label is not a number: $value"
         }
         dict set result $key [expr {double($value)}]
@@ -211,9 +229,9 @@ proc study::read_tran {text corner source} {
 # ----------------------------------------------------------------------------
 
 proc study::run_corner {corner folder} {
+    set result [ngspice::corner $corner]
     set folder [file join $folder $corner]
     file mkdir $folder
-    set result [ngspice::corner $corner]
 
     set deck [file join $folder sweep.sp]
     ngspice::write_file $deck [sweep_deck $corner]
@@ -235,28 +253,25 @@ proc study::run_corner {corner folder} {
 
 # Checks a corner's stored results before they are aggregated.
 proc study::check_corner {result source} {
-    if {[catch {dict size $result}]} {
-        error "$source: not a dict"
-    }
-    foreach key {process vdd temp sweep_seconds sweep tran} {
-        if {![dict exists $result $key]} {
-            error "$source: no value for $key"
+    set groups [list \
+        {}    {process vdd temp sweep_seconds} \
+        sweep [sweep_names] \
+        tran  {tphl tplh vlow vhigh tran_seconds load_seconds timepoints wall_seconds}]
+    foreach {group keys} $groups {
+        set values $result
+        if {$group ne "" && [catch {dict get $result $group} values]} {
+            error "$source: no $group group"
         }
-    }
-    foreach name [sweep_names] {
-        if {![dict exists $result sweep $name]} {
-            error "$source: no value for $name"
+        if {[catch {dict size $values}]} {
+            error "$source: [expr {$group eq "" ? "results" : $group}] is not a dict"
         }
-        if {![string is double -strict [dict get $result sweep $name]]} {
-            error "$source: $name is not a number: [dict get $result sweep $name]"
-        }
-    }
-    foreach key {tphl tplh tran_seconds wall_seconds timepoints} {
-        if {![dict exists $result tran $key]} {
-            error "$source: no value for $key"
-        }
-        if {![string is double -strict [dict get $result tran $key]]} {
-            error "$source: $key is not a number: [dict get $result tran $key]"
+        foreach key $keys {
+            if {![dict exists $values $key]} {
+                error "$source: no value for $key"
+            }
+            if {$key ne "process" && ![finite [dict get $values $key]]} {
+                error "$source: $key is not a number: [dict get $values $key]"
+            }
         }
     }
     return $result
@@ -417,24 +432,30 @@ proc study::tables {results run} {
     set text [list "Made by ``[dict get $run command]``, [dict get $run date],\
         [dict get $run machine], ngspice [dict get $run ngspice]."]
     dict for {corner result} $results {
-        lappend text "On-current per um at |VGS| = |VDS| = VDD, $corner (nA/um)." \
+        lappend text "On-current per um at \\|VGS\\| = \\|VDS\\| = VDD, $corner (nA/um)." \
             [current_table $result ion 1e9]
-        lappend text "Off-current per um at VGS = 0, |VDS| = VDD, $corner (pA/um)." \
+        lappend text "Off-current per um at VGS = 0, \\|VDS\\| = VDD, $corner (pA/um)." \
             [current_table $result ioff 1e12]
     }
 
+    set n_name [name ion n [dict get $inverter wn] [dict get $inverter ln]]
+    set p_name [name ion p [dict get $inverter wp] [dict get $inverter lp]]
     set rows [list]
     dict for {corner result} $results {
+        set tphl [dict get $result tran tphl]
+        set tplh [dict get $result tran tplh]
         lappend rows [list $corner \
-            [digits [expr {[dict get $result sweep [name ion n [dict get $inverter wn] [dict get $inverter ln]]] * 1e9}]] \
-            [digits [expr {[dict get $result sweep [name ion p [dict get $inverter wp] [dict get $inverter lp]]] * 1e9}]] \
+            [digits [expr {[dict get $result sweep $n_name] * 1e9}]] \
+            [digits [expr {[dict get $result sweep $p_name] * 1e9}]] \
             [digits [balance_ratio $result]] \
-            [digits [expr {[dict get $result tran tphl] * 1e9}]] \
-            [digits [expr {[dict get $result tran tplh] * 1e9}]] \
-            [digits [expr {[dict get $result tran tplh] / [dict get $result tran tphl]}]]]
+            [digits [expr {$tphl * 1e9}]] \
+            [digits [expr {$tplh * 1e9}]] \
+            [digits [expr {$tplh / $tphl}]]]
     }
-    lappend text "Inverter balance, nfet_01v8_lvt 0.42/0.35 and pfet_01v8 1.0/0.15 with 2 fF load." \
-        [rst_table {corner "In (nA/um)" "Ip (nA/um)" "Wp/Wn balanced" "tphl (ns)" "tplh (ns)" tplh/tphl} $rows]
+    set header {corner "In (nA/um)" "Ip (nA/um)" "Wp/Wn balanced" "tphl (ns)" "tplh (ns)" tplh/tphl}
+    lappend text [format "Inverter balance, nfet_01v8_lvt %s/%s and pfet_01v8 %s/%s with %g fF load." \
+        [dict get $inverter wn] [dict get $inverter ln] [dict get $inverter wp] \
+        [dict get $inverter lp] [expr {[dict get $inverter load] * 1e15}]] [rst_table $header $rows]
 
     set rows [list]
     dict for {corner result} $results {
@@ -446,8 +467,8 @@ proc study::tables {results run} {
             [format %.0f [dict get $tran timepoints]] \
             [format %.2f [dict get $result sweep_seconds]]]
     }
-    lappend text "Run time of the inverter transient deck and of the sweep deck." \
-        [rst_table {corner "tran deck (s)" "model load (s)" "transient (s)" timepoints "sweep deck (s)"} $rows]
+    set header {corner "tran deck (s)" "model load (s)" "transient (s)" timepoints "sweep deck (s)"}
+    lappend text "Run time of the inverter transient deck and of the sweep deck." [rst_table $header $rows]
     return [join $text \n\n]\n
 }
 
@@ -483,11 +504,11 @@ proc study::run_all {folder} {
         ngspice [ngspice_version]]
 
     # One child per corner, each running its two decks in turn
-    set ::env(OMP_NUM_THREADS) 1
     set pipes [dict create]
     foreach corner $corners {
         file delete -force [file join $folder $corner results.tcl]
-        dict set pipes $corner [open |[list [info nameofexecutable] $script -corner $corner $folder 2>@1] r]
+        set command [list env OMP_NUM_THREADS=1 [info nameofexecutable] $script -corner $corner $folder]
+        dict set pipes $corner [open |[concat $command [list 2>@1]] r]
     }
 
     set failures [list]
