@@ -5,8 +5,8 @@ Design review results
 1. First review
 ===============
 
-The plan was reviewed before any design work, and the plan and the locked specification were fixed
-as below. A row whose test or run has not landed stands in ``signoff/pending`` as ``review:R<n>``.
+Before any design work, readers who had no part in the plan worked concrete cases through it, and
+the plan and the locked specification were fixed as below. A row whose test or run has not landed stands in ``signoff/pending`` as ``review:R<n>``.
 The table gives each failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::

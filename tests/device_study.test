@@ -183,7 +183,7 @@ test corner-good {a complete corner passes} -body {
 } -result 3.47728e-8
 
 test corner-truncated {a results file cut off mid-way fails} -body {
-    study::check_corner [device_case device_corner_truncated.tcl] results.tcl
+    study::check_corner [device_case device_corner_truncated.txt] results.tcl
 } -returnCodes error -result {results.tcl: results is not a dict}
 
 test corner-missing {a corner without one figure fails} -body {
