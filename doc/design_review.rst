@@ -87,9 +87,14 @@ The table gives each failing case, its severity, the fix and the test or run tha
 2. Second review
 ================
 
-A second reading of the plan and the specification gave the cases below. Neither part exists yet,
-so neither case was simulated. The rule of each fix is written into the characterisation plan
-(``doc/characterisation.rst``), and each case stands as a ``review:S<n>`` row until its test lands.
+A second reading of the plan and the specification gave the cases below. Neither the flop nor the
+characteriser exists yet, so neither case was simulated on a flop. For S1 the recharge itself was
+simulated with one device (``tclsh studies/review/precharge.tcl``, 2026-12-19): a pfet_01v8
+0.84/0.15 with its gate low lifts 4 fF from ground to 0.10 V in 1 us, to half VDD in 2.0 us and to
+90 % in 4.4 us at ss_000C_0v36, so a 1 us low phase leaves SB far below half VDD and the case
+holds. S2 follows from the definition of the constraint alone. The rule of each fix is written
+into ``doc/characterisation.rst``, and each case stands as a ``review:S<n>`` row until its test
+lands.
 
 .. list-table::
    :header-rows: 1
