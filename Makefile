@@ -5,7 +5,8 @@
 CELLS    := slidx_ntv__xor2_1 slidx_ntv__xnor2_1
 CORNERS  := tt_025C_0v40 ss_000C_0v36 ff_100C_0v44
 SKEWED   := sf_000C_0v36 fs_000C_0v36
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK      ?= sky130A
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/ntv.toml
 

@@ -107,7 +107,7 @@ proc ngspice::figures {text {wanted {}} {source "ngspice output"}} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name value]} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             if {$name in $wanted} {
                 error "$source: $name is not a number: $value"
             }
@@ -121,6 +121,14 @@ proc ngspice::figures {text {wanted {}} {source "ngspice output"}} {
         }
     }
     return $result
+}
+
+# Tcl takes nan and inf for doubles, and ngspice prints them after a bad run
+proc ngspice::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) <= 1.7976931348623157e308}]
 }
 
 proc ngspice::write_file {path text} {

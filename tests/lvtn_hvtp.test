@@ -153,6 +153,18 @@ test report-rule-absent {a report without the lvtn.9 category fails} -body {
     lvtn_hvtp::read_report [file join $work partial.lyrdb] some_array
 } -returnCodes error -match glob -result {report *partial.lyrdb has no category lvtn.9, so the rule did not run}
 
+test report-item-unread {an item tag the reader cannot take fails} -body {
+    write_text [file join $work unread.lyrdb] [join {
+        <report-database>
+        <top-cell>some_array</top-cell>
+        <categories><category><name>lvtn.2</name></category><category><name>lvtn.9</name></category></categories>
+        <cells></cells>
+        <items><item visited="true"><category>lvtn.9</category></item></items>
+        </report-database>
+    } \n]
+    lvtn_hvtp::read_report [file join $work unread.lyrdb] some_array
+} -returnCodes error -match glob -result {unparsed report *unread.lyrdb (read 0 of 1 items)}
+
 test spacing-orders {marker spacing is the same with the edges in either order} -body {
     set pair [lvtn_hvtp::edge_pair "(1.47,1.28;1.47,0.5)/(1.84,1.25;1.84,2.72)"]
     list [format %.3f [lvtn_hvtp::spacing $pair]] \

@@ -18,6 +18,14 @@ test figures-garbled {a wanted figure that is not a number fails} -body {
     ngspice::figures "ioff = 1.2.3e\n" {ioff}
 } -returnCodes error -match glob -result {*ioff is not a number*}
 
+test figures-nan {a wanted figure printed as nan fails} -body {
+    ngspice::figures "tphl = nan\n" {tphl}
+} -returnCodes error -match glob -result {*tphl is not a number: nan}
+
+test figures-infinite {a wanted figure past the double range fails} -body {
+    ngspice::figures "tphl = 1e999\n" {tphl}
+} -returnCodes error -match glob -result {*tphl is not a number: 1e999}
+
 test log-error {an error line in the log fails} -body {
     ngspice::check_log "Error: unknown subckt: x1 a b foo\n" deck.sp
 } -returnCodes error -match glob -result {ngspice error in deck.sp*}

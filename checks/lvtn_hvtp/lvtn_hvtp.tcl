@@ -517,8 +517,14 @@ proc lvtn_hvtp::read_report {path cell} {
         fail "unparsed report $path (no items)"
     }
 
+    # Every item tag must be read, so a changed item format cannot pass as clean
+    set matches [regexp -all -inline {<item>(.*?)</item>} $items]
+    set tags [regexp -all {<item[\s>]} $items]
+    if {[llength $matches] / 2 != $tags} {
+        fail "unparsed report $path (read [expr {[llength $matches] / 2}] of $tags items)"
+    }
     set result [list]
-    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} $items] {
+    foreach {- item} $matches {
         if {![regexp {<category>'?([^<']*)'?</category>} $item -> rule]} {
             fail "unparsed item in $path: no category"
         }

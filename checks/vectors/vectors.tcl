@@ -268,10 +268,6 @@ proc vectors::judge {text cell corner vdd checks} {
             continue
         }
         set level [dict get $figures $name]
-        if {abs($level) > 1e30} {
-            lappend failures "$where: $name is not a finite number: $level"
-            continue
-        }
 
         # Level against rail
         if {$expected} {

@@ -139,24 +139,6 @@ proc study::tran_deck {corner} {
 # Reading the logs
 # ----------------------------------------------------------------------------
 
-# Tcl takes nan and inf for doubles, and ngspice prints them after a bad run
-proc study::finite {value} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
-        return 0
-    }
-    return [expr {abs($number) <= 1.7976931348623157e308}]
-}
-
-proc study::figures {text wanted source} {
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name value]
-                && $name in $wanted && ![finite $value]} {
-            error "$source: $name is not a number: $value"
-        }
-    }
-    return [ngspice::figures $text $wanted $source]
-}
-
 # Returns the sweep figures in A/um. An on-current must be resolved and
 # exceed the off-current; an off-current may sit inside +-abstol.
 proc study::read_sweep {text source} {
@@ -165,7 +147,7 @@ proc study::read_sweep {text source} {
     variable lengths
     variable abstol
     ngspice::check_log $text $source
-    set figures [figures $text [sweep_names] $source]
+    set figures [ngspice::figures $text [sweep_names] $source]
     foreach {device model} $devices {
         foreach width $widths {
             foreach length $lengths {
@@ -192,7 +174,7 @@ proc study::read_sweep {text source} {
 proc study::read_tran {text corner source} {
     variable settle
     ngspice::check_log $text $source
-    set figures [figures $text {tphl tplh vlow vhigh} $source]
+    set figures [ngspice::figures $text {tphl tplh vlow vhigh} $source]
     set vdd [dict get [ngspice::corner $corner] vdd]
     set half_period [format %.6g [expr {1000 * [time_unit $corner]}]]
     foreach delay {tphl tplh} {
@@ -216,7 +198,7 @@ proc study::read_tran {text corner source} {
         if {![regexp -line "^\\s*$label\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
             error "$source: no value for $label"
         }
-        if {![finite $value] || $value < 0} {
+        if {![ngspice::finite $value] || $value < 0} {
             error "$source: $label is not a number: $value"
         }
         dict set result $key [expr {double($value)}]
@@ -269,7 +251,7 @@ proc study::check_corner {result source} {
             if {![dict exists $values $key]} {
                 error "$source: no value for $key"
             }
-            if {$key ne "process" && ![finite [dict get $values $key]]} {
+            if {$key ne "process" && ![ngspice::finite [dict get $values $key]]} {
                 error "$source: $key is not a number: [dict get $values $key]"
             }
         }
