@@ -273,11 +273,11 @@ pulse widths  from 0.02 margins to one margin and one CLK ramp
 
 The reference runs are spaced by the probe's settle plus the CLK ramp, and each search by the
 settle of its own reference, because a slow clock edge delays the flop well past what the probe
-predicts (at ss, with a CLK slew of 19.5 us, CLK to Q was 29.5 us against a predicted settle of
-22.4 us). An end of a range is simulated only where no middle of the bisection has replaced it, and
+predicts (at ss, with a CLK slew of 19.1 us, CLK to Q was 28.4 us against a predicted settle of
+21.5 us). An end of a range is simulated only where no middle of the bisection has replaced it, and
 an end on the wrong side stops the build, so an answer outside its range fails. The build also
 stops when the growth at a written value lies outside 10 ± 2 %, which a curve too steep for 10
-steps would give. In the tables below the growth at every written value lies between 8.8 and
+steps would give. In the tables below the growth at every written value lies between 8.7 and
 10.0 %.
 
 Each step of a bisection depends on the one before, so one deck for each step holds one run for
@@ -295,39 +295,43 @@ breakpoints of the sources, so in those runs the step bounds CLK to Q only. Whol
 at a quarter of the step moved every answer by one bisection step at most: 0.18 ns for setup at
 ff (0.35 % of CLK to Q), 0.15 ns for hold at tt and 0.08 ns for the pulse widths at ff.
 
-The flop's schematic was characterised with xor2_1 and xnor2_1 (``tclsh char/characterise.tcl
--netlist schematic``, schematics of all three cells, so the index differs a little from that of
-section 4). The figures at the middle slews are given below in ns, with the span over each whole
-table.
+The flop's schematic, with 0.65 um pfets outside the precharge pair, was characterised with xor2_1
+and xnor2_1 by ``tclsh tests/char_flop_cases.tcl``. That script runs ``char/characterise.tcl
+-netlist schematic`` on the schematics of all three cells at the three corners, so the index differs
+a little from that of section 4. The figures at the middle slews are given below in ns, with the
+span over each whole table.
 
 =====================================  ==============  ==============  ==============
 figure                                 tt_025C_0v40    ss_000C_0v36    ff_100C_0v44
 =====================================  ==============  ==============  ==============
-constraint slews                       45.6, 224,      882, 4150,      1.47, 6.28,
-                                       1100            19500           26.8
-CLK to Q of Q, rise and fall, at the   1018.6,         19607.7,        51.9, 52.7
-Verilog entry                          1163.5          21640.5
-setup, D rising                        242.3           5469.4          5.5
-setup, D falling                       -3.4            684.0           -2.3
-hold, D rising                         693.2           13306.5         36.0
-hold, D falling                        945.7           18459.1         43.6
-min_pulse_width, high                  826.0           16014.3         39.8
-min_pulse_width, low                   737.6           16442.7         16.0
-setup over the tables                  -506 to 616     -8450 to 11435  -13.5 to 14.6
-hold over the tables                   492 to 1898     9819 to 35648   26.1 to 65.3
-high width over the table              628 to 1851     12659 to 34620  35.5 to 65.1
-low width over the table               582 to 1642     13175 to 34169  12.4 to 32.6
+constraint slews                       40.2, 211,      765, 3820,      1.58, 6.17,
+                                       1110            19100           24.1
+CLK to Q of Q, rise and fall, at the   982.4,          18583.7,        49.7, 49.9
+Verilog entry                          1130.8          20552.0
+setup, D rising                        242.1           5224.1          5.9
+setup, D falling                       6.5             1054.6          -1.6
+hold, D rising                         651.2           12420.6         33.1
+hold, D falling                        926.0           17374.4         41.5
+min_pulse_width, high                  783.3           14974.5         37.0
+min_pulse_width, low                   683.3           15119.4         15.1
+setup over the tables                  -492 to 621     -4733 to 11427  -11.3 to 13.2
+hold over the tables                   465 to 1888     9181 to 34356   24.2 to 60.0
+high width over the table              591 to 1827     11832 to 33351  33.0 to 60.0
+low width over the table               536 to 1594     12137 to 32779  11.8 to 29.7
 =====================================  ==============  ==============  ==============
 
-Hold is 0.66 to 0.92 times CLK to Q at the middle slews, and up to 1.5 times where a slow D edge
-meets a fast clock edge, because D must stay until SB or RB has discharged, which takes most of
-CLK to Q. Two flops wired Q to D with no logic between them still meet it with the tables' own
-figures: at ff with the slowest CLK slew, CLK to Q is 65 ns and the hold of the D slews that a flop
-gives is 44 to 53 ns. With a slow clock edge setup turns negative, because CLK reaches half VDD
-late in its ramp, after evaluation has begun. The low phase binds over the high one only at ss and
-the two faster CLK slews, and there by 2.7 and 4.1 %. At tt and ff the high phase binds.
+Hold at the middle slews is 0.57 to 0.83 times the CLK to Q of its own reference run, and up to 1.3
+times where a slow D edge meets a fast clock edge, because D must stay until SB or RB has
+discharged, which takes most of CLK to Q. Two flops wired Q to D with no logic between them still
+meet it with the tables' own figures. At ff with the slowest CLK slew, CLK to Q is 61 to 82 ns over
+the load index, and the hold at the slew that Q gives at each of those loads is 38 to 60 ns. With a
+slow clock edge setup turns negative, because CLK reaches half VDD late in its ramp, after
+evaluation has begun. The low phase binds over the high one only at ss and the two faster CLK
+slews, and there by 2.6 % at the fastest and 1.0 % at the middle slew. At tt and ff the high phase
+binds.
 
-The three Liberty files and the Verilog model of the flop from this run were checked by
+The sign-off check and the run times below are of the earlier schematic with 0.84 um pfets. Its
+three Liberty files and the Verilog model of the flop were checked by
 ``signoff run --only liberty,arcs,logic`` on a copy of the project outside it. A copy of
 ``signoff/ntv_flop.toml`` (kind cells, the flop as a ``[[cell]]`` with no layout) with the files as
 the ``lib`` of each corner cannot judge the flop: its liberty items stop at the missing LEF and its
@@ -388,9 +392,10 @@ test                                   checks
                                        Q by under 1 %
 =====================================  ============================================================
 
-The stored results are ``tests/cases/char_dfxbp_CORNER.tcl``, copied from the run above, and must
-be copied again when the schematic or the trial runs change. A pulse 1 % short of its width still
-stores the data at every corner, with CLK to Q grown by 10.6 to 13.7 %, and one 30 % short loses
+The stored results are ``tests/cases/char_dfxbp_CORNER.tcl``, written by
+``tests/char_flop_cases.tcl`` from the run that gives the figures above, and must be written again
+when the schematic or the trial runs change. A pulse 1 % short of its width still
+stores the data at every corner, with CLK to Q grown by 10.4 to 13.8 %, and one 30 % short loses
 it, which is the distance at which ``signoff`` looks for a disturbed flop.
 
 9. Verilog models

@@ -28,7 +28,8 @@ edge (section 6).
 The table lists every device of the schematic ``cells/slidx_ntv__dfxbp_1/slidx_ntv__dfxbp_1.spice``
 with its nets and the sentence of the paper's "Proposed design" section that it rests on. Devices
 that the paper does not name are numbered on from MN10 and MP4. NMOS are 0.42/0.35 um and PMOS
-0.84/0.15 um unless the size column says otherwise.
+0.65/0.15 um unless the size column says otherwise. The PMOS are 0.65 um wide because the pfet row
+of the cell template ends 0.205 um below the hvtp band (finding H1 of the design review results, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -230,17 +231,18 @@ readings. In the first, MN3 and MN4 join RB to QQ and SB to QB with no clocked d
 precharge device must overpower the retention path when CLK falls. In the second, a device gated
 by CLK (MN14, MN15) sits in series with each, so the retention path opens before the precharge
 starts. Both were simulated with the hold bench of section 4, which first proves capture. The
-unclocked reading (``studies/flop/unclocked.spice``) has precharge devices of 0.84/0.15 um. The
-table gives the result of ``tclsh studies/flop/readings.tcl`` (2026-12-19, schematics).
+unclocked reading (``studies/flop/unclocked.spice``) keeps the 0.84/0.15 um PMOS of the earlier
+schematic, precharge devices included. The table gives the result of ``tclsh
+studies/flop/readings.tcl`` (2026-12-20, schematics).
 
 ==========  ============  =======  ======  =============  ===========
 reading     corner        capture  upsets  CLK to Q (ns)  SB/RB drift
 ==========  ============  =======  ======  =============  ===========
-clocked     tt_025C_0v40  yes      0       1145.9         0.011 %
-clocked     ss_000C_0v36  yes      0       21519          0.012 %
-clocked     ff_100C_0v44  yes      0       60.5           0.455 %
-clocked     sf_000C_0v36  yes      0       14212          0.063 %
-clocked     fs_000C_0v36  yes      2       29682          100 %
+clocked     tt_025C_0v40  yes      0       1130.2         0.011 %
+clocked     ss_000C_0v36  yes      0       20726          0.012 %
+clocked     ff_100C_0v44  yes      0       58.7           0.383 %
+clocked     sf_000C_0v36  yes      0       17432          0.074 %
+clocked     fs_000C_0v36  yes      2       30723          99.999 %
 unclocked   tt_025C_0v40  yes      0       787.5          0.016 %
 unclocked   ss_000C_0v36  yes      0       15528          0.005 %
 unclocked   ff_100C_0v44  yes      0       43.3           0.642 %
@@ -257,8 +259,10 @@ precharge devices of 0.84/0.15 um, a single MN14 and MN15 of 0.42/0.35 let the p
 during the dip at tt, ss and ff, one device 3.36 um wide still failed at ff, and eight fingers of
 0.42/0.35 (which keep the narrow-width drive of each finger) passed at tt, ff and sf but failed at
 ss. With the precharge devices narrowed to 0.42/0.15 um, eight and six fingers passed at tt, ss, ff
-and sf, and four failed at ss. The cell has eight. These sizing runs were made with
-``benches/imd/imd_hold.tcl`` on edited copies of the schematic, which are not kept.
+and sf, and four failed at ss. The cell has eight. These sizing runs were made on the earlier
+schematic, whose other PMOS were 0.84/0.15 um, with ``benches/imd/imd_hold.tcl`` on edited copies
+that are not kept. They were not repeated with the 0.65 um PMOS, but the eight fingers pass the hold
+test of section 4 at tt, ss, ff and sf.
 
 At fs neither reading passes the hold test. There a pfet_01v8 is about 20 times stronger than an
 nfet_01v8_lvt, and a 0.20 V dip leaves CLK at 0.16 V, so the precharge devices lift SB or RB and the
@@ -281,25 +285,37 @@ of a CLK-to-Q delay in the hold run and 1/5000 of a clock phase in the capture r
 The bench runs as the ``[[bench]]`` imd_hold of ``signoff/ntv_flop.toml`` under ``signoff sim
 --schematic`` at tt, ss and ff until the layout exists, and on its own with ``-corner`` for the
 studies. The planted fault ``tests/faults/cut_retention.patch`` removes MN3 and MN4. The table
-gives both copies from ``tclsh studies/flop/proof.tcl`` (2026-12-19); the drift is the worst
+gives both copies from ``tclsh studies/flop/proof.tcl`` (2026-12-20). The drift is the worst
 distance of SB or RB from its level at the falling edge.
 
 ============  ===========  ===========  ============  ======  =========  ===========
 corner        CLK to Q     CLK to Q     intact drift  upsets  cut copy   cut drift
               rise (ns)    fall (ns)                          upsets
 ============  ===========  ===========  ============  ======  =========  ===========
-tt_025C_0v40  1049         1146         0.011 %       0       2          100 %
-ss_000C_0v36  20330        21519        0.012 %       0       2          100 %
-ff_100C_0v44  60.5         56.3         0.455 %       0       2          100 %
-sf_000C_0v36  14212        12436        0.063 %       0       2          100 %
-fs_000C_0v36  27386        29682        100 %         2       2 (no      -
+tt_025C_0v40  1047         1130         0.011 %       0       2          100 %
+ss_000C_0v36  19784        20726        0.012 %       0       2          100 %
+ff_100C_0v44  58.7         54.4         0.383 %       0       2          100 %
+sf_000C_0v36  17432        14422        0.074 %       0       2          100 %
+fs_000C_0v36  30723        29837        99.999 %      2       2 (no      -
                                                               capture)
 ============  ===========  ===========  ============  ======  =========  ===========
 
-The intact flop keeps the discharged node within 2 mV of ground (0.455 % of 0.44 V at ff) through
-the dip, 20 times inside the 10 % limit. The cut copy captures both values at tt, ss, ff and sf,
+The intact flop keeps the discharged node within 2 mV of ground (0.383 % of 0.44 V at ff) through
+the dip, 26 times inside the 10 % limit. The cut copy captures both values at tt, ss, ff and sf,
 and in every case the dip precharges the floating node fully, so the flop takes the changed D. At
 fs the cut copy does not capture within the 200 us phase.
+
+The table gives the result of ``signoff sim signoff/ntv_flop.toml imd_hold --schematic``
+(2026-12-20), which meets the noise_hold row at the three corners. Its CLK to Q is the larger of
+the rise and fall delays.
+
+============  =============  ======  ===========
+corner        CLK to Q (ns)  upsets  drift
+============  =============  ======  ===========
+tt_025C_0v40  1130.2         0       0.011 %
+ss_000C_0v36  20726          0       0.012 %
+ff_100C_0v44  58.7           0       0.383 %
+============  =============  ======  ===========
 
 5. Schematic proof
 ==================
@@ -334,36 +350,42 @@ phase where CLK started high). With CLK high during the ramp, the evaluation sta
 so the flop comes up holding D, with SB or RB low and the other high. SB = RB = 0 does not occur,
 because neither node has a path to ground until the other has risen. With CLK low, SB and RB come
 up precharged, and Q takes either value until the first rising edge captures D. In every case the
-supply current two base phases after the ramp is leakage only, and the first rising edge clears the
-state. The table gives the figures of ``tclsh studies/flop/proof.tcl`` (2026-12-19).
+first rising edge clears the state. The table gives the figures of ``tclsh studies/flop/proof.tcl``
+(2026-12-20), where IDD is the average supply current over the second base phase.
 
 ============  =========  ======  ======  ======  ======  ======  =========
 corner        CLK, D     SB      RB      S       R       Q       IDD
                          (mV)    (mV)    (mV)    (mV)    (mV)    (pA)
 ============  =========  ======  ======  ======  ======  ======  =========
-tt_025C_0v40  high, 0    400.0   0.0     0.0     400.0   0.0     26.3
-tt_025C_0v40  high, 1    0.0     400.0   400.0   0.0     400.0   32.3
-tt_025C_0v40  low, 0     399.9   400.0   0.0     0.0     400.0   34.3
-tt_025C_0v40  low, 1     400.0   399.9   0.0     0.0     0.0     40.5
-ss_000C_0v36  high, 0    360.0   0.0     0.0     360.0   0.0     0.7
-ss_000C_0v36  high, 1    0.0     360.0   360.0   0.0     360.0   0.8
+tt_025C_0v40  high, 0    400.0   0.0     0.0     400.0   0.0     388.3
+tt_025C_0v40  high, 1    0.0     400.0   400.0   0.0     400.0   388.3
+tt_025C_0v40  low, 0     399.9   400.0   0.0     0.0     400.0   32.1
+tt_025C_0v40  low, 1     400.0   399.9   0.0     0.0     0.0     37.9
+ss_000C_0v36  high, 0    360.0   0.0     0.0     360.0   0.0     18.2
+ss_000C_0v36  high, 1    0.0     360.0   360.0   0.0     360.0   18.1
 ss_000C_0v36  low, 0     360.0   359.9   0.0     0.0     360.0   0.7
 ss_000C_0v36  low, 1     359.9   360.0   0.0     0.0     0.0     0.8
-ff_100C_0v44  high, 0    440.0   1.1     1.0     440.0   0.6     13156
-ff_100C_0v44  high, 1    1.1     440.0   440.0   1.0     440.0   16957
-ff_100C_0v44  low, 0     439.1   440.0   0.6     1.7     440.0   19303
-ff_100C_0v44  low, 1     440.0   439.1   1.7     0.6     0.6     23108
-sf_000C_0v36  high, 0    359.9   0.0     0.0     359.9   0.0     1.1
-sf_000C_0v36  high, 1    0.0     359.9   359.9   0.0     359.9   0.9
+ff_100C_0v44  high, 0    440.0   0.9     0.8     440.0   0.4     10590
+ff_100C_0v44  high, 1    0.9     440.0   440.0   0.8     440.0   13534
+ff_100C_0v44  low, 0     439.3   440.0   0.4     1.3     440.0   15050
+ff_100C_0v44  low, 1     440.0   439.3   1.3     0.4     0.4     17997
+sf_000C_0v36  high, 0    359.8   0.0     0.0     359.9   0.0     1.1
+sf_000C_0v36  high, 1    0.0     359.8   359.9   0.0     359.9   0.9
 sf_000C_0v36  low, 0     359.3   359.5   0.0     0.0     0.0     1.7
 sf_000C_0v36  low, 1     359.5   359.3   0.0     0.0     359.9   1.5
-fs_000C_0v36  high, 0    360.0   3.2     2.1     360.0   0.9     48.2
-fs_000C_0v36  high, 1    3.2     360.0   360.0   2.1     360.0   58.7
-fs_000C_0v36  low, 0     359.9   360.0   0.9     2.7     360.0   52.3
-fs_000C_0v36  low, 1     360.0   359.9   2.7     0.9     0.9     62.7
+fs_000C_0v36  high, 0    360.0   3.7     2.6     360.0   1.2     59.2
+fs_000C_0v36  high, 1    3.7     360.0   360.0   2.6     360.0   73.3
+fs_000C_0v36  low, 0     359.9   360.0   1.2     3.6     360.0   70.6
+fs_000C_0v36  low, 1     360.0   359.9   3.6     1.2     1.2     84.7
 ============  =========  ======  ======  ======  ======  ======  =========
+
+With CLK high the precharge devices are off, and the node that comes up high (SB or RB) rises
+slowly. It reaches 90 % of VDD 13.6 us after the ramp starts at tt and 351 us at ss, inside the
+averaging window, so the IDD of the CLK-high cases at these two corners includes the end of that
+rise. At the time the state is read the current is leakage only (28 pA and 38 pA at tt, 0.6 pA at
+ss). These figures were measured on the power-up deck of the same run with added probes.
 
 The supply current is that of the schematic, whose devices carry no junction areas, so it
 overstates leakage (device study section 1). The static current with CLK running (item static of
-section 5) is of the same size: 63 pA at tt, 1.9 pA at ss, 23 nA at ff, 2.6 pA at sf and 63 pA at
-fs.
+section 5) is of the same size as the leakage: 58 pA at tt, 1.8 pA at ss, 18 nA at ff, 2.4 pA at sf
+and 85 pA at fs.

@@ -83,6 +83,7 @@ namespace eval template {
     variable sites 0
     variable gates {}
     variable gaps {}
+    variable gap_width {}
     variable shapes {}
     variable vias {}
     variable ports {}
@@ -122,6 +123,7 @@ proc template::begin {name site_count {limit 2}} {
     variable track_limit $limit
     variable gates {}
     variable gaps {}
+    variable gap_width {}
     variable shapes {}
     variable vias {}
     variable ports {}
@@ -156,10 +158,14 @@ proc template::side {} {
 # Device columns
 # ----------------------------------------------------------------------------
 
-# Each item is {gate NET ?SHIFT?} or {gap N P ?EXTRA?}. N and P name the net
-# contacted in that row's diffusion, "-" for an uncontacted series node and
-# "L|R" for a diffusion break with a contact on each side. SHIFT moves the
-# narrow pfet gate inside its column (at most 0.10 um), EXTRA widens a gap.
+# Each item is {gate NET ?SHIFT? ?ROWS? ?PWIDTH?} or {gap N P ?EXTRA?}. N and
+# P name the net contacted in that row's diffusion, "-" for an uncontacted
+# node, "." for no diffusion and "L|R" for a diffusion break with a contact
+# on each side. SHIFT moves the narrow pfet gate inside its column (at most
+# 0.10 um); ROWS "n" makes a gate with no pfet, whose poly stops below the
+# pfet row so a diffusion may run past it, and "p" one with no nfet, whose
+# poly starts at its pad; PWIDTH narrows the pfet, which then needs a
+# diffusion of its own. EXTRA widens a gap.
 proc template::row_need {net} {
     variable gap_contact
     variable gap_series
@@ -170,12 +176,16 @@ proc template::row_need {net} {
     if {$net eq "-"} {
         return $gap_series
     }
+    if {$net eq "."} {
+        return 0.0
+    }
     return $gap_contact
 }
 
 proc template::columns {items} {
     variable n_length
     variable p_length
+    variable p_width
     variable side_any
     variable gates
     variable gaps
@@ -184,17 +194,29 @@ proc template::columns {items} {
     set count [llength $items]
     set gate_items {}
     for {set index 1} {$index < $count} {incr index 2} {
-        lassign [lindex $items $index] kind net shift
+        lassign [lindex $items $index] kind net shift rows width
         if {$kind ne "gate"} {
             error "item $index is $kind, not a gate"
         }
         if {$shift eq ""} {
             set shift 0.0
         }
+        if {$rows eq ""} {
+            set rows np
+        }
+        if {$rows ni {n p np}} {
+            error "gate $net has rows $rows, not n, p or np"
+        }
+        if {$width eq ""} {
+            set width $p_width
+        }
+        if {$width > $p_width + 1e-9 || $width < 0.42 - 1e-9} {
+            error "gate $net has a pfet $width um wide, outside 0.42 to $p_width"
+        }
         if {abs($shift) > $slot + 1e-9} {
             error "gate $net is shifted past its column"
         }
-        lappend gate_items [list $net $shift]
+        lappend gate_items [list $net $shift $rows $width]
     }
 
     # Gate positions
@@ -223,9 +245,24 @@ proc template::columns {items} {
         }
         lappend gaps [dict create n $n p $p]
         if {!$last} {
-            lassign [lindex $gate_items $number] net shift
-            lappend gates [dict create net $net x $x shift $shift]
+            lassign [lindex $gate_items $number] net shift rows width
+            lappend gates [dict create net $net x $x shift $shift rows $rows width $width]
             set x [expr {$x + $n_length}]
+        }
+    }
+
+    # Every device has a terminal on each side
+    for {set index 1} {$index <= [llength $gates]} {incr index} {
+        set gate [lindex $gates [expr {$index - 1}]]
+        foreach row {n p} {
+            if {[dict get $gate rows] ni [list $row np]} {
+                continue
+            }
+            set left [dict get [lindex $gaps [expr {$index - 1}]] $row]
+            set right [dict get [lindex $gaps $index] $row]
+            if {$left eq "." || $right eq "."} {
+                error "$row device of gate $index ([dict get $gate net]) lacks diffusion on a side"
+            }
         }
     }
 
@@ -317,54 +354,158 @@ proc template::gap_net {index row {where c}} {
     return $net
 }
 
-proc template::row_span {row} {
+proc template::row_span {row {index ""} {where c}} {
     variable n_bot
     variable n_width
     variable p_bot
     variable p_width
+    variable gaps
+    variable gap_width
     if {$row eq "n"} {
         return [list $n_bot [expr {$n_bot + $n_width}]]
     }
-    return [list $p_bot [expr {$p_bot + $p_width}]]
+    set width $p_width
+    if {$index ne ""} {
+        set side [expr {[string match *|* [dict get [lindex $gaps $index] p]] ? $where : "c"}]
+        if {[dict exists $gap_width $index,$side]} {
+            set width [dict get $gap_width $index,$side]
+        }
+    }
+    return [list $p_bot [expr {$p_bot + $width}]]
 }
 
-# Paints diffusion, broken where a gap holds "L|R", and the gates
+# Diffusion runs across gate INDEX in ROW: a device of that row, or a gate
+# of the other row only that a diffusion passes, with one net on both sides
+proc template::carries {index row} {
+    variable gaps
+    set gate [gate $index]
+    set left [dict get [lindex $gaps [expr {$index - 1}]] $row]
+    set right [dict get [lindex $gaps $index] $row]
+    if {[dict get $gate rows] in [list $row np]} {
+        return 1
+    }
+    if {$left eq "." || $right eq "." || [string match *|* $left] || [string match *|* $right]} {
+        return 0
+    }
+    if {$left ne "-" && $right ne "-" && $left ne $right} {
+        return 0
+    }
+    return 1
+}
+
+# Runs of diffusion in a row as {first_gap first_side last_gap last_side}
+proc template::segments {row} {
+    variable gaps
+    set count [llength $gaps]
+    set runs {}
+    set start ""
+    for {set index 0} {$index < $count} {incr index} {
+        set net [dict get [lindex $gaps $index] $row]
+        if {$start eq "" && $net ne "."} {
+            set start [list $index [expr {[string match *|* $net] ? "r" : "c"}]]
+        }
+        if {$start eq ""} {
+            continue
+        }
+        set ends [expr {$index == $count - 1 || [string match *|* $net] && $index != [lindex $start 0]}]
+        if {!$ends && ![carries [expr {$index + 1}] $row]} {
+            set ends 1
+        }
+        if {$ends} {
+            lappend runs [list {*}$start $index [expr {[string match *|* $net] ? "l" : "c"}]]
+            set start ""
+            if {[string match *|* $net] && $index < $count - 1 && [carries [expr {$index + 1}] $row]} {
+                set start [list $index r]
+            }
+        }
+    }
+    foreach run $runs {
+        lassign $run first - last -
+        foreach index [list $first $last] {
+            if {[dict get [lindex $gaps $index] $row] in {- .}} {
+                error "$row diffusion ends at gap $index with no contact"
+            }
+        }
+    }
+    return $runs
+}
+
+# Width of the pfets over a run of gaps; they must agree
+proc template::run_width {first last} {
+    variable p_width
+    set width ""
+    for {set index [expr {$first + 1}]} {$index <= $last} {incr index} {
+        set gate [gate $index]
+        if {[dict get $gate rows] eq "n"} {
+            continue
+        }
+        if {$width ne "" && abs($width - [dict get $gate width]) > 1e-9} {
+            error "pfets of widths $width and [dict get $gate width] share a diffusion"
+        }
+        set width [dict get $gate width]
+    }
+    return [expr {$width eq "" ? $p_width : $width}]
+}
+
+# Paints each run of diffusion and the gates
 proc template::devices {} {
     variable gates
     variable gaps
+    variable gap_width
+    variable pad_cut
+    variable li_over
     variable n_length
     variable p_length
+    variable p_bot
     variable endcap
     variable cut
-    variable cut_gate
     variable cut_diff
     variable wide_top
 
     set reach [expr {$cut / 2.0 + $cut_diff}]
-    set count [llength $gaps]
+    set gap_width [dict create]
     foreach row {n p} {
-        lassign [row_span $row] y1 y2
         set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
-        set start [expr {[gap_x 0 $row] - $reach}]
-        for {set index 1} {$index < $count - 1} {incr index} {
-            if {[string match *|* [dict get [lindex $gaps $index] $row]]} {
-                rect $diff $start $y1 [expr {[gap_x $index $row l] + $reach}] $y2
-                set start [expr {[gap_x $index $row r] - $reach}]
+        foreach run [segments $row] {
+            lassign $run first first_side last last_side
+            lassign [row_span $row] y1 y2
+            if {$row eq "p"} {
+                set width [run_width $first $last]
+                set y2 [expr {$p_bot + $width}]
+                for {set index $first} {$index <= $last} {incr index} {
+                    set side c
+                    if {$index == $first && $first_side eq "r"} {
+                        set side r
+                    } elseif {$index == $last && $last_side eq "l"} {
+                        set side l
+                    }
+                    dict set gap_width $index,$side $width
+                }
             }
+            rect $diff [expr {[gap_x $first $row $first_side] - $reach}] $y1 \
+                [expr {[gap_x $last $row $last_side] + $reach}] $y2
         }
-        rect $diff $start $y1 [expr {[gap_x [expr {$count - 1}] $row] + $reach}] $y2
     }
 
     # Wide poly over the lvt NMOS, narrow over the PMOS
     lassign [row_span n] ny1 ny2
-    lassign [row_span p] py1 py2
     for {set index 1} {$index <= [llength $gates]} {incr index} {
-        set x [dict get [gate $index] x]
+        set gate [gate $index]
+        set x [dict get $gate x]
+        set narrow_bottom [expr {$wide_top - 0.1}]
+        if {[dict get $gate rows] ne "p"} {
+            rect poly $x [expr {$ny1 - $endcap}] [expr {$x + $n_length}] $wide_top
+            rect nfetlvt $x $ny1 [expr {$x + $n_length}] $ny2
+        } else {
+            set narrow_bottom [expr {[lindex $pad_cut 0] - $li_over}]
+        }
+        if {[dict get $gate rows] eq "n"} {
+            continue
+        }
         set centre [gate_x $index p]
-        rect poly $x [expr {$ny1 - $endcap}] [expr {$x + $n_length}] $wide_top
-        rect poly [expr {$centre - $p_length / 2.0}] [expr {$wide_top - 0.1}] \
+        set py2 [expr {$p_bot + [dict get $gate width]}]
+        rect poly [expr {$centre - $p_length / 2.0}] $narrow_bottom \
             [expr {$centre + $p_length / 2.0}] [expr {$py2 + $endcap}]
-        rect nfetlvt $x $ny1 [expr {$x + $n_length}] $ny2
     }
 }
 
@@ -390,7 +531,7 @@ proc template::contact {row index {lane ""} {where c} {style x}} {
     }
     set x [gap_x $index $row $where]
     lassign [dict get $cuts $lane] y1 y2
-    lassign [row_span $row] bottom top
+    lassign [row_span $row $index $where] bottom top
     if {$y1 < $bottom + 0.04 - 1e-9 || $y2 > $top - 0.04 + 1e-9} {
         error "contact on lane $lane lies outside the $row diffusion"
     }

@@ -7,7 +7,7 @@
 .subckt slidx_ntv__dfxbp_1 CLK D VGND VNB VPB VPWR Q Q_N
 
 * data inverter
-xmp9 DB D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp9 DB D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xmn16 DB D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
 * precharge of SB and RB
@@ -22,20 +22,20 @@ xmn12 ER SB FOOT VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 xmn13 FOOT CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
 * SB and RB inverters
-xmp7 S SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp7 S SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xmn9 S SB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-xmp8 R RB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp8 R RB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xmn10 R RB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
 * data latch on virtual rails RB, SB and S, R
-xmp1 QQ QB RB VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp1 QQ QB RB VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xmn1 QQ QB S VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-xmp2 QB QQ SB VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp2 QB QQ SB VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xmn2 QB QQ R VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
 * charge control
-xmp3 QQ SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmp4 QB RB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp3 QQ SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+xmp4 QB RB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 
 * implicit multiplexer
 xmn5 QQ R S VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
@@ -51,9 +51,9 @@ xmn4 SB S TS VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 xmn15 TS CLK QB VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=8
 
 * output inverters
-xmp10 Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp10 Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xmn17 Q QB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-xmp11 Q_N QQ VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmp11 Q_N QQ VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xmn18 Q_N QQ VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
 .ends

@@ -25,6 +25,25 @@ namespace eval vectors {
     variable points   100
     variable load     2e-15
     variable supplies {VPWR vpwr VPB vpwr VGND 0 VNB 0}
+
+    # Clock phase of a flop, by process. Each is at least 15 CLK-to-Q delays
+    # of the dfxbp_1 schematic at its corner (about 1.1 us tt, 59 ns ff,
+    # 21 us ss, 17 us sf and 31 us fs).
+    variable phases {
+        tt 20e-6
+        ff 1e-6
+        ss 500e-6
+        sf 500e-6
+        fs 500e-6
+    }
+
+    # Values a flop captures on its rising edges, in order
+    variable captures {1 0 1}
+
+    # Time points per clock phase at the maximum step. The step stays under
+    # 1/100 of CLK to Q while a phase is under 50 delays, and the judge fails
+    # a run where the measured delays show otherwise.
+    variable phase_points 5000
 }
 
 source [file join $vectors::root tcl ngspice.tcl]
@@ -44,6 +63,39 @@ proc vectors::function {cell} {
         error "no function for $cell: it is sequential"
     }
     return [dict create inputs [dict get $info inputs] outputs [dict get $info outputs]]
+}
+
+# Clock, data and output polarity of a flop's folder. Each output shows the
+# stored state (0) or its inverse (1).
+proc vectors::flop {cell} {
+    if {[catch {cells::get $cell} info]} {
+        error "no flop for $cell: $info"
+    }
+    if {![dict exists $info sequential]} {
+        error "no flop for $cell: it is combinational"
+    }
+    set spec [dict get $info sequential]
+    foreach key {clock edge data state} {
+        if {![dict exists $spec $key]} {
+            error "no flop for $cell: no $key in its sequential entry"
+        }
+    }
+    if {[dict get $spec edge] ne "rising"} {
+        error "no flop for $cell: only rising-edge flops are checked"
+    }
+    lassign [dict get $spec state] stored inverse
+    set outputs [dict create]
+    dict for {output shown} [dict get $info outputs] {
+        if {$shown eq $stored} {
+            dict set outputs $output 0
+        } elseif {$inverse ne "" && $shown eq $inverse} {
+            dict set outputs $output 1
+        } else {
+            error "no flop for $cell: output $output shows $shown, not its state"
+        }
+    }
+    return [dict create clock [dict get $spec clock] data [dict get $spec data] \
+        outputs $outputs]
 }
 
 proc vectors::evaluate {expression values} {
@@ -139,15 +191,11 @@ proc vectors::measure {index output} {
     return [format v%03d_%s $index [string tolower $output]]
 }
 
-proc vectors::plan {cell netlist} {
+# Ports of the netlist, checked against the signal pins and supplies
+proc vectors::match {cell netlist signals} {
     variable supplies
-    set function [function $cell]
-    set inputs [dict get $function inputs]
-    set outputs [dict keys [dict get $function outputs]]
     set ports [ports $netlist $cell]
-
-    # Pins against function
-    set pins [concat $inputs $outputs [dict keys $supplies]]
+    set pins [concat $signals [dict keys $supplies]]
     foreach port $ports {
         if {$port ni $pins} {
             error "$cell: port $port of $netlist is neither a supply nor in its cell.tcl"
@@ -158,6 +206,17 @@ proc vectors::plan {cell netlist} {
             error "$cell: pin $pin is missing from the .subckt line of $netlist"
         }
     }
+    return $ports
+}
+
+proc vectors::plan {cell netlist} {
+    if {![catch {cells::sequential $cell} sequential] && $sequential} {
+        return [flop_plan $cell $netlist]
+    }
+    set function [function $cell]
+    set inputs [dict get $function inputs]
+    set outputs [dict keys [dict get $function outputs]]
+    set ports [match $cell $netlist [concat $inputs $outputs]]
 
     # Expected levels
     set walk [walk [llength $inputs]]
@@ -173,16 +232,32 @@ proc vectors::plan {cell netlist} {
         incr index
     }
 
-    return [dict create cell $cell netlist $netlist ports $ports inputs $inputs \
-        outputs $outputs walk $walk checks $checks]
+    return [dict create kind combinational cell $cell netlist $netlist ports $ports \
+        inputs $inputs outputs $outputs walk $walk checks $checks]
+}
+
+# Cell instance on the netlist's port order, and a load on each output
+proc vectors::instance {plan} {
+    variable load
+    variable supplies
+    set nodes [list]
+    foreach port [dict get $plan ports] {
+        lappend nodes [expr {[dict exists $supplies $port] ? [dict get $supplies $port] : $port}]
+    }
+    set lines [list "xcell [join $nodes] [dict get $plan cell]"]
+    foreach output [dict get $plan outputs] {
+        lappend lines "cload_$output $output 0 [format %g $load]"
+    }
+    return $lines
 }
 
 # Scale shrinks the maximum step below the input edge, for step tests.
 proc vectors::deck {plan corner_name {scale 1.0}} {
     variable steps
     variable points
-    variable load
-    variable supplies
+    if {[dict get $plan kind] eq "flop"} {
+        return [flop_deck $plan $corner_name $scale]
+    }
     set corner [ngspice::corner $corner_name]
     set vdd    [dict get $corner vdd]
     set step   [dict get $steps [dict get $corner process]]
@@ -217,15 +292,7 @@ proc vectors::deck {plan corner_name {scale 1.0}} {
     lappend lines ""
 
     # Cell and loads
-    set nodes [list]
-    foreach port [dict get $plan ports] {
-        lappend nodes [expr {[dict exists $supplies $port] ? [dict get $supplies $port] : $port}]
-    }
-    lappend lines "xcell [join $nodes] $cell"
-    foreach output [dict get $plan outputs] {
-        lappend lines "cload_$output $output 0 [format %g $load]"
-    }
-    lappend lines ""
+    lappend lines {*}[instance $plan] ""
 
     # Levels at the end of each step, one edge before the next vector
     lappend lines ".control"
@@ -245,12 +312,140 @@ proc vectors::deck {plan corner_name {scale 1.0}} {
 }
 
 # ----------------------------------------------------------------------------
+# Flop plan and deck
+# ----------------------------------------------------------------------------
+
+# CLK starts low and rises at 1, 3, 5 phases. D takes each captured value
+# half a phase before its edge. Each capture is sampled one edge before CLK
+# falls and again one edge before the next rise, and CLK to Q is measured on
+# every edge that changes the stored value.
+proc vectors::flop_plan {cell netlist} {
+    variable captures
+    set flop    [flop $cell]
+    set clock   [dict get $flop clock]
+    set data    [dict get $flop data]
+    set outputs [dict get $flop outputs]
+    set ports   [match $cell $netlist [concat $clock $data [dict keys $outputs]]]
+
+    set checks  [list]
+    set samples [list]
+    set delays  [list]
+    set previous ""
+    set number 1
+    foreach bit $captures {
+        foreach phase {high low} at [list [expr {2 * $number}] [expr {2 * $number + 1}]] {
+            dict for {output inverted} $outputs {
+                set name [format c%d_%s_%s $number $phase [string tolower $output]]
+                lappend checks [list $name "$number ($data=$bit) end of $phase" $output \
+                    [expr {$bit ^ $inverted}]]
+                lappend samples [list $name $output $at]
+            }
+        }
+        if {$previous ne "" && $bit != $previous} {
+            dict for {output inverted} $outputs {
+                set direction [expr {$bit ^ $inverted ? "rise" : "fall"}]
+                lappend delays [list [format tcq%d_%s $number [string tolower $output]] \
+                    $number $output $direction]
+            }
+        }
+        set previous $bit
+        incr number
+    }
+
+    return [dict create kind flop cell $cell netlist $netlist ports $ports clock $clock \
+        data $data outputs [dict keys $outputs] captures $captures checks $checks \
+        samples $samples delays $delays]
+}
+
+proc vectors::flop_phase {corner_name} {
+    variable phases
+    set process [dict get [ngspice::corner $corner_name] process]
+    if {![dict exists $phases $process]} {
+        error "no clock phase for process $process"
+    }
+    return [dict get $phases $process]
+}
+
+proc vectors::flop_step {corner_name {scale 1.0}} {
+    variable phase_points
+    return [expr {$scale * [flop_phase $corner_name] / $phase_points}]
+}
+
+proc vectors::pwl {name node points} {
+    set lines [list [format "v%s %s 0 pwl(%.9g %.9g" $name $node {*}[lrange $points 0 1]]]
+    foreach {time level} [lrange $points 2 end] {
+        lappend lines [format "+ %.9g %.9g" $time $level]
+    }
+    return "[join $lines \n])"
+}
+
+proc vectors::flop_deck {plan corner_name {scale 1.0}} {
+    variable points
+    set vdd      [dict get [ngspice::corner $corner_name] vdd]
+    set phase    [flop_phase $corner_name]
+    set edge     [expr {$phase / $points}]
+    set step     [flop_step $corner_name $scale]
+    set cell     [dict get $plan cell]
+    set clock    [dict get $plan clock]
+    set data     [dict get $plan data]
+    set captures [dict get $plan captures]
+    set stop     [expr {(2 * [llength $captures] + 1) * $phase}]
+    set half     [expr {$vdd / 2.0}]
+
+    set lines [list "* $cell capture vectors at $corner_name"]
+    lappend lines [ngspice::header $corner_name]
+    lappend lines ".include [dict get $plan netlist]" ""
+
+    # Supply, clock and data
+    set clock_points [list 0 0]
+    set data_points  [list 0 [expr {!([lindex $captures 0]) * $vdd}]]
+    set previous     [expr {![lindex $captures 0]}]
+    set number 1
+    foreach bit $captures {
+        set rise [expr {(2 * $number - 1) * $phase}]
+        set fall [expr {2 * $number * $phase}]
+        lappend clock_points $rise 0 [expr {$rise + $edge}] $vdd \
+            $fall $vdd [expr {$fall + $edge}] 0
+        if {$bit != $previous} {
+            set change [expr {$rise - 0.5 * $phase}]
+            lappend data_points $change [expr {$previous * $vdd}] \
+                [expr {$change + $edge}] [expr {$bit * $vdd}]
+            set previous $bit
+        }
+        incr number
+    }
+    lappend lines "vpwr vpwr 0 {vdd}"
+    lappend lines [pwl $clock $clock $clock_points]
+    lappend lines [pwl $data $data $data_points] ""
+
+    # Cell and loads
+    lappend lines {*}[instance $plan] ""
+
+    # Levels one edge before each clock change, then CLK to Q
+    lappend lines ".control"
+    lappend lines [format "tran %g %.9g 0 %g" $step $stop $step]
+    foreach sample [dict get $plan samples] {
+        lassign $sample name output at
+        lappend lines [format "meas tran %s find v(%s) at=%.9g" $name $output \
+            [expr {$at * $phase - $edge}]]
+    }
+    foreach delay [dict get $plan delays] {
+        lassign $delay name number output direction
+        lappend lines [format "meas tran %s trig v(%s) val=%g rise=%d targ v(%s) val=%g %s=1 td=%.9g" \
+            $name $clock $half $number $output $half $direction \
+            [expr {(2 * $number - 1) * $phase}]]
+    }
+    lappend lines ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
 # Judge
 # ----------------------------------------------------------------------------
 
 # Each check is {measure_name vector_label output expected_bit}. An output
 # passes within 10 % of VDD from its rail, exactly at the limit included.
-proc vectors::judge {text cell corner vdd checks} {
+proc vectors::judge {text cell corner vdd checks {noun vector}} {
     set low_limit  [expr {0.1 * $vdd}]
     set high_limit [expr {0.9 * $vdd}]
     set failures [list]
@@ -263,7 +458,7 @@ proc vectors::judge {text cell corner vdd checks} {
     }
     foreach check $checks {
         lassign $check name label output expected
-        set where "$cell $corner vector $label output $output"
+        set where "$cell $corner $noun $label output $output"
 
         # Printed value
         if {[catch {ngspice::figures $text [list $name] $where} figures]} {
@@ -298,7 +493,7 @@ proc vectors::judge {text cell corner vdd checks} {
         }
         if {$margin eq "" || $distance < $margin} {
             set margin $distance
-            set worst "vector $label output $output"
+            set worst "$noun $label output $output"
         }
         if {$distance < 0} {
             lappend failures [format "%s = %.4f V, expected %d (%s %.4f V)" \
@@ -306,6 +501,49 @@ proc vectors::judge {text cell corner vdd checks} {
         }
     }
     return [dict create failures $failures levels $levels margin $margin worst $worst]
+}
+
+# Levels as for a combinational cell, then every CLK to Q of the plan, which
+# must be positive and at least 100 maximum steps long.
+proc vectors::judge_flop {text cell corner vdd plan step} {
+    set result [judge $text $cell $corner $vdd [dict get $plan checks] capture]
+    set failures [dict get $result failures]
+    set delays [dict create]
+    set shortest ""
+
+    foreach delay [dict get $plan delays] {
+        lassign $delay name number output direction
+        set where "$cell $corner capture $number output $output CLK to Q"
+        if {[catch {ngspice::figures $text [list $name] $where} figures]} {
+            if {[string first $where $figures] != 0} {
+                set figures "$where: $figures"
+            }
+            lappend failures $figures
+            continue
+        }
+        set value [dict get $figures $name]
+        if {$value <= 0} {
+            lappend failures [format "%s = %.4g s, not after the clock edge" $where $value]
+            continue
+        }
+        if {![dict exists $delays $output] || $value < [dict get $delays $output]} {
+            dict set delays $output $value
+        }
+        if {$shortest eq "" || $value < $shortest} {
+            set shortest $value
+        }
+    }
+    if {![llength [dict get $plan delays]]} {
+        lappend failures "$cell $corner: no CLK to Q to check"
+    }
+    if {$shortest ne "" && $step > $shortest / 100.0} {
+        lappend failures [format "%s %s: maximum step %.4g s is over 1/100 of CLK to Q %.4g s" \
+            $cell $corner $step $shortest]
+    }
+
+    dict set result failures $failures
+    dict set result delays $delays
+    return $result
 }
 
 # ----------------------------------------------------------------------------
@@ -318,14 +556,37 @@ proc vectors::check {plan corner_name build {scale 1.0}} {
     set deck   [file join $folder vectors.sp]
     ngspice::write_file $deck [deck $plan $corner_name $scale]
 
-    set start [clock milliseconds]
-    set text [ngspice::run $deck]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
     set vdd [dict get [ngspice::corner $corner_name] vdd]
-    set result [judge $text $cell $corner_name $vdd [dict get $plan checks]]
+    set start [clock milliseconds]
+    if {[dict get $plan kind] ne "flop"} {
+        set text [ngspice::run $deck]
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        set result [judge $text $cell $corner_name $vdd [dict get $plan checks]]
+        dict set result seconds $seconds
+        dict set result vectors [llength [dict get $plan walk]]
+        return $result
+    }
+
+    # A flop that never switches fails its CLK-to-Q measures, and ngspice
+    # then reports an error, so the levels in its log are judged as well.
+    set trouble ""
+    if {[catch {ngspice::run $deck} text]} {
+        set trouble "$cell $corner_name: $text"
+        set log [file rootname $deck].out
+        set text ""
+        if {[file readable $log]} {
+            set handle [open $log]
+            set text [read $handle]
+            close $handle
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set result [judge_flop $text $cell $corner_name $vdd $plan [flop_step $corner_name $scale]]
+    if {$trouble ne ""} {
+        dict set result failures [linsert [dict get $result failures] 0 $trouble]
+    }
     dict set result seconds $seconds
-    dict set result vectors [llength [dict get $plan walk]]
+    dict set result vectors [llength [dict get $plan captures]]
     return $result
 }
 
@@ -349,11 +610,13 @@ proc vectors::millivolts {value} {
     return [format %.2f [expr {1000.0 * $value}]]
 }
 
-# Runs maps "cell corner" to the status and output of its worker
+# Runs maps "cell corner" to the status and output of its worker. A flop
+# counts its captures as vectors and shows its shortest CLK to Q.
 proc vectors::report {cells corners runs} {
     set failed 0
-    puts [format "%-22s %-14s %7s %8s %-6s %9s %9s %11s  %s" \
-        cell corner vectors seconds output "low (mV)" "high (mV)" "margin (mV)" result]
+    set row "%-22s %-14s %7s %8s %-6s %9s %9s %11s %10s  %s"
+    puts [format $row cell corner vectors seconds output "low (mV)" "high (mV)" \
+        "margin (mV)" "CLK-Q (us)" result]
     foreach cell $cells {
         foreach corner $corners {
             lassign [dict get $runs [list $cell $corner]] status output
@@ -368,17 +631,19 @@ proc vectors::report {cells corners runs} {
                 incr failed
             }
             if {$result eq "" || ![dict size [dict get $result levels]]} {
-                puts [format "%-22s %-14s %7s %8s %-6s %9s %9s %11s  %s" \
-                    $cell $corner - - - - - - $verdict]
+                puts [format $row $cell $corner - - - - - - - $verdict]
                 continue
             }
             dict for {output sides} [dict get $result levels] {
                 set low  [expr {[dict exists $sides low] ? [dict get $sides low] : ""}]
                 set high [expr {[dict exists $sides high] ? [dict get $sides high] : ""}]
-                puts [format "%-22s %-14s %7d %8.1f %-6s %9s %9s %11s  %s" \
-                    $cell $corner [dict get $result vectors] [dict get $result seconds] \
-                    $output [millivolts $low] [millivolts $high] \
-                    [millivolts [dict get $sides margin]] $verdict]
+                set delay -
+                if {[dict exists $result delays $output]} {
+                    set delay [format %.3f [expr {1e6 * [dict get $result delays $output]}]]
+                }
+                puts [format $row $cell $corner [dict get $result vectors] \
+                    [format %.1f [dict get $result seconds]] $output [millivolts $low] \
+                    [millivolts $high] [millivolts [dict get $sides margin]] $delay $verdict]
             }
         }
     }
