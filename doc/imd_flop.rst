@@ -389,3 +389,34 @@ The supply current is that of the schematic, whose devices carry no junction are
 overstates leakage (device study section 1). The static current with CLK running (item static of
 section 5) is of the same size as the leakage: 58 pA at tt, 1.8 pA at ss, 18 nA at ff, 2.4 pA at sf
 and 85 pA at fs.
+
+7. Layout status
+================
+
+The flop is not drawn yet. This section records what the layout study of 2026-12-20 found, so the
+next attempt starts from it.
+
+The template now holds what the flop needs beyond the combinational cells: a column with an nfet
+and no pfet (the retention fingers, MN3 to MN8, MN13), a column with a pfet and no nfet, and pfet
+runs 0.42 um wide for the precharge devices. Both XOR layouts build unchanged with it (their Magic
+views compare equal before and after). Without those columns the eight-finger retention devices
+would each carry an unused pfet.
+
+The floorplan studied places, from left to right: the output inverters, the pfets whose source is
+VPWR (MP3, MP4, MP7, MP8) as pfet-only columns, the latch (MN1, MN2, MN5, MN6, MN9, MN10 with MP1
+and MP2), MN4, the MN15 fingers, the MN14 fingers, MN3, and the evaluation path (MN7, MN12, MN11,
+MN8, the DB inverter, MN13 with MP6 and MP5). The two finger blocks share one CLK poly strip. With
+the 0.21 um widening of each contacted gap that lets a vertical li1 wire pass between two gate
+pads, this floorplan is 68 sites wide (85 um2, 3.6 times sky130_fd_sc_hd__dfxbp_1).
+
+Routing is what stops it. In a column that holds a gate pad, li1 can run horizontally only on the
+lanes at y = 0.85 um (if the pad's cut is raised 0.03 um, which the flop can afford by starting its
+pfet row 0.025 um higher), 1.53 um and 2.21 um; with the three met1 tracks that the plan allows the
+flop, that is six horizontal paths, and every vertical li1 wire of another net that crosses a lane
+closes it at that x. The six latch nets (QB, QQ, S, R, SB, RB) all reach past the latch, so six
+nets cross every column at the latch's edge, and a pfet supply contact takes the 1.87 um and 2.21
+um lanes at its own column. Hand routing of this floorplan and a maze search with rip-up, both
+outside the repository, did not close: each order that routed five of the latch nets left the
+sixth with no path. The options for the next attempt are a floorplan whose latch nets leave in
+both directions, fewer supply contacts inside the latch, or a change of the plan's limit of three
+inner met1 tracks for the flop, which needs its own review finding before any layout relies on it.
