@@ -14,6 +14,7 @@ CONFIG   := signoff/ntv.toml
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB      := $(CORNERS:%=build/lib/slidx_ntv__%.lib)
 
 .PHONY: all layout extract verilog views device vectors lvtn_hvtp pin_access flop test docs signoff check clean
 .DELETE_ON_ERROR:
@@ -38,14 +39,16 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl tcl/template.tcl
 
 verilog: build/verilog/slidx_ntv.v
 
-build/verilog/slidx_ntv.v: tcl/write_verilog.tcl tcl/cells.tcl $(wildcard cells/*/cell.tcl)
-	tclsh tcl/write_verilog.tcl $@ $(CELLS)
+# Specify delays come from the typical corner's tables of make char
+build/verilog/slidx_ntv.v: tcl/write_verilog.tcl tcl/cells.tcl $(wildcard cells/*/cell.tcl) $(LIB)
+	tclsh tcl/write_verilog.tcl -results build/char $@ $(CELLS)
 
 # Committed views are copied from the build only here
 views: layout verilog
-	@mkdir -p lef verilog
+	@mkdir -p lef verilog lib
 	cp $(LEF) lef/
 	cp build/verilog/slidx_ntv.v verilog/
+	cp $(LIB) lib/
 
 # ----------------------------------------------------------------------------
 # Extraction through the sign-off command
@@ -61,7 +64,9 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 # ----------------------------------------------------------------------------
 
 .PHONY: char
-char: layout extract
+char: $(LIB)
+
+$(LIB) &: $(EXTRACTED) $(wildcard char/*.tcl) tcl/ngspice.tcl
 	tclsh char/characterise.tcl -corners "$(CORNERS)" -build build/char -lib build/lib $(CELLS)
 
 # ----------------------------------------------------------------------------
@@ -104,11 +109,11 @@ docs:
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: layout verilog
+signoff: layout verilog char
 	signoff run $(CONFIG)
 
 # Every step runs even after a failure, so one CI run shows them all
-STEPS := layout extract verilog test docs device vectors lvtn_hvtp pin_access flop signoff
+STEPS := layout extract char verilog test docs device vectors lvtn_hvtp pin_access flop signoff
 
 check:
 	@mkdir -p build; rm -f build/minutes.txt; failed=""; \

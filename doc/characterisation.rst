@@ -177,35 +177,33 @@ templates are named ``constraint_related3_constrained3`` (``related_pin_transiti
 7. Results
 ==========
 
-``make char`` ran on 2026-12-20 from an empty ``build/char``. The minutes of the whole target and
-the seconds of each deck are given below, on all 8 cores of the machine and held to 2 cores with
-``taskset -c 0,1``. Other jobs shared the machine during both runs. The budget of the target is
-15 minutes on 2 cores.
-
-===========================  =============  =============
-item                         8 cores        2 cores
-===========================  =============  =============
-``make char`` (minutes)      2.3            4.1
-probe deck (s)               19 to 26       13 to 14
-tables deck (s)              89 to 109      52 to 73
-===========================  =============  =============
+``make char`` ran on 2026-12-20 from an empty ``build/char``, for xor2_1 and xnor2_1 on the
+netlists that ``signoff extract`` writes, at tt, ss and ff. It took 1.6 minutes on all 8 cores of
+the machine and 3.5 minutes held to 2 cores with ``taskset -c 0,1``, against a budget of 15
+minutes on 2 cores. An earlier run, with other jobs on the machine, took 2.3 and 4.1 minutes; its
+probe decks took 19 to 26 s on 8 cores and 13 to 14 s on 2, and its tables decks 89 to 109 s and
+52 to 73 s.
 
 Loading the models with ``.lib ... sky130.lib.spice tt`` takes about 8 s of every deck. The same
 files given as ``.include`` lines, as ``signoff`` writes them, load in under 1 s.
 
-A copy of the sign-off configuration that adds the three files as the ``lib`` of each corner was
-run with ``signoff run --only liberty,arcs,logic``. The results are given below.
+``signoff/ntv.toml`` gives the three committed files under ``lib/`` as the ``lib`` of each corner,
+and ``[[rebuilt]]`` compares them with the ones just built. ``signoff run signoff/ntv.toml`` on
+2026-12-20 gave the results below.
 
 =========  ==============  ==============================================================
 check      items passed    remarks
 =========  ==============  ==============================================================
 logic      13 of 13
-arcs       134 of 134      delays and slews within 2.6 % of its runs, energies within 6 %,
-                           leakage within 2.2 %, pin capacitance 17 % above its runs for
-                           xnor2_1 A at ss and 23 % at ff (limit a factor of 1.35)
-liberty    42 of 44        specify of xor2_1 and xnor2_1 fails, because the Verilog models
-                           have no delays yet
+arcs       134 of 134      every delay, slew, energy, leakage and capacitance within its
+                           limit
+liberty    44 of 44        the specify delays of both cells lie within their tables
+rebuilt    6 of 6          the committed LEF, Verilog and Liberty equal the rebuilt ones
 =========  ==============  ==============================================================
+
+An earlier run of a copy of the configuration, before the Verilog models had specify blocks, put
+the arcs within 2.6 % on delays and slews, 6 % on energies, 2.2 % on leakage, and 17 to 23 % on the
+pin capacitance of xnor2_1 A (limit a factor of 1.35).
 
 The pin capacitance of xnor2_1 A is the greatest over both side states and both edges. With B
 high it is 5.07 fF at ff and with B low 4.19 fF, and the arcs check measured changes with B low

@@ -119,16 +119,20 @@ lands.
      - high
      - Minimum CLK high and low widths measured at every corner for both data changes, written as
        min_pulse_width in Liberty and ``$width`` in the specify block.
-     - Not landed (characteriser not written). Row ``review:S1``. A test just short of each
-       width is part of the characteriser's tests.
+     - ``tests/char_flop.test``: ``points-CORNER`` re-simulates both widths at tt, ss and ff and
+       needs 10 +- 2 % CLK-to-Q growth with the data stored; ``short-CORNER`` gives a pulse 1 %
+       short of each width, which grows CLK to Q past 10 %, and one 30 % short, which loses the
+       data. The flop runs on its schematic until it is drawn.
    * - S2
      - Setup and hold found at capture failure sit on the metastable edge, where CLK to Q is
        several times the tabulated delay.
      - high
      - Setup and hold taken where CLK to Q grows by 10 % over its settled value, with correct
        capture.
-     - Not landed (characteriser not written). Row ``review:S2``. The delay is tested at the
-       written constraint.
+     - ``tests/char_flop.test``: ``points-CORNER`` re-simulates the written setup and hold at
+       tt, ss and ff and needs 10 +- 2 % growth with the new value captured; ``growth-past``,
+       ``growth-inside`` and ``window-limits`` hold the judge to the limit, with cases just past
+       each end.
 
 3. Third review
 ===============
@@ -184,7 +188,9 @@ whose test or run has not landed stands in ``signoff/pending`` as ``review:P<n>`
      - medium
      - min_pulse_width, setup and hold all at 10 % CLK-to-Q growth, with a test that
        re-simulates one point of each at every corner.
-     - Not landed (characteriser not written). Row ``review:P5``.
+     - ``tests/char_flop.test``: ``points-CORNER`` at tt, ss and ff for setup, hold and both
+       pulse widths, and ``short-CORNER`` for the pulse after a cycle that stored the opposite
+       value.
    * - P6
      - A gate 0.40 um from the edge puts its lvtn corner 0.356 um from the kit's flush hvtp
        corner, under lvtn.9 (0.38 um).

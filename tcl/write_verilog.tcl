@@ -215,7 +215,7 @@ proc verilog::text {name cells results} {
                 [expr {$slew_entry + 1}] [expr {$load_entry + 1}]] \
             [format "// hold and widths are at CLK and D slew %d of 3. Do not edit; rebuild" \
                 [expr {$constraint_entry + 1}]] \
-            "// with tcl/write_verilog.tcl -results."
+            "// with make verilog and copy with make views."
     } else {
         lappend lines "// Made from the cell folders. Do not edit; rebuild with make verilog" \
             "// and copy with make views."

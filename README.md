@@ -3,8 +3,8 @@
 slidx_ntv is a library of near-threshold standard cells for SKY130. The cells work at 0.40 V ±10 %
 and sit in the 2.72 um rows of sky130_fd_sc_hd beside the kit's own cells (site unithd, 0.48 um met1
 rails, pins on li1, the kit's tap cell). Every NMOS is nfet_01v8_lvt at L = 0.35 um and every PMOS is
-pfet_01v8 at L = 0.15 um. Layouts are painted by Magic Tcl scripts, and the Verilog and LEF views are
-written by Tcl.
+pfet_01v8 at L = 0.15 um. Layouts are painted by Magic Tcl scripts, and the Liberty, Verilog and LEF
+views are written by Tcl.
 
 ## 1. Cells
 
@@ -20,6 +20,9 @@ run their inner met1 on two of the platform's tracks, and reach at least two acc
 signal pin in the OpenROAD pin-access run. Each cell carries an hvtp band from 2.34 um to its top
 edge, so that it can sit diagonally between kit cells across a shared VPWR rail
 (`doc/design_review.rst`, H1), and the pfet_01v8 devices are 0.65 um wide to end 0.18 um below it.
+Both have Liberty at tt_025C_0v40, ss_000C_0v36 and ff_100C_0v44 under `lib/`, characterised on
+the netlists that `signoff extract` writes, and Verilog models whose specify delays come from the
+typical corner's tables (`doc/characterisation.rst`).
 
 The IMD flip-flop slidx_ntv__dfxbp_1 has a schematic, proven at tt, ss, ff, sf and fs
 (`doc/imd_flop.rst`), and xor3_1 a schematic that passes its vectors at the same corners; neither
@@ -30,12 +33,12 @@ cell stands as a row in `signoff/pending`.
 
 | command      | does                                                                 |
 |--------------|----------------------------------------------------------------------|
-| `make`       | builds every view from source under `build/` (layout, GDS, LEF, extracted netlists, Verilog) |
-| `make check` | runs the tests, the document build, the device study, the vector check, the lvtn.9 check, the pin-access run, the flop's schematic proof and `signoff run signoff/ntv.toml`, and prints the minutes of each step |
+| `make`       | builds every view from source under `build/` (layout, GDS, LEF, extracted netlists, Liberty, Verilog) |
+| `make check` | runs the characterisation, the tests, the document build, the device study, the vector check, the lvtn.9 check, the pin-access run, the flop's schematic proof and `signoff run signoff/ntv.toml`, and prints the minutes of each step |
 | `make pin_access` | places every cell in N and FS beside the seven kit neighbours and runs OpenROAD's pin access on every signal pin |
-| `make char`  | characterises the drawn cells at tt, ss and ff into `build/lib/` (not yet part of `make check`) |
+| `make char`  | characterises the drawn cells at tt, ss and ff into `build/lib/`    |
 | `make flop`  | runs the flop's schematic proof at five corners and its hold bench under `signoff sim --schematic` |
-| `make views` | copies the built LEF and Verilog into `lef/` and `verilog/`         |
+| `make views` | copies the built LEF, Verilog and Liberty into `lef/`, `verilog/` and `lib/` |
 
 A cell is added as one folder under `cells/` and one line of `signoff/ntv.toml`; the Makefile
 builds every folder that holds a layout script. `make check` is the test command, and `.ci/run`
@@ -74,6 +77,6 @@ requirements name has been replaced by another.
 | `checks/lvtn_hvtp/`         | lvtn.9 check on abutment arrays             |
 | `checks/pin_access/`        | OpenROAD pin-access run                     |
 | `char/`                     | characteriser, Liberty writer               |
-| `lef/`, `verilog/`          | committed views, generated                  |
+| `lef/`, `verilog/`, `lib/`  | committed views, generated                  |
 | `doc/`                      | datasheet notes, review results and budgets |
 | `tests/`                    | tcltest files and their inputs in `tests/cases/` |
