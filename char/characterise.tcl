@@ -26,6 +26,13 @@ namespace eval char {
     variable probe_divisions 300
     variable probe_windows   12
 
+    # A combinational probe waits this many times longer, because a cell of
+    # two XOR stages (xor3_1) takes several times the delay of xor2_1 and did
+    # not settle at tt and ss within 12 guesses; it takes this many steps a
+    # guess, so that each delay it finds still spans 100 steps at ff
+    variable gate_windows    4
+    variable gate_divisions  150
+
     # Table step is the least predicted delay over this, and each window
     # lasts this many times the greatest predicted delay plus slew.
     variable divisions 150
@@ -81,8 +88,9 @@ proc char::sequential {description} {
 
 proc char::probe_runs {description corner_name} {
     variable probe_loads
-    variable probe_divisions
     variable probe_windows
+    variable gate_windows
+    variable gate_divisions
     set guess [guess $corner_name]
     set reference [lindex $probe_loads 0]
     set runs [list]
@@ -90,8 +98,8 @@ proc char::probe_runs {description corner_name} {
     foreach arc [dict get $description arcs] {
         foreach load $probe_loads {
             set ratio [expr {sqrt(max(1.0, $load / $reference))}]
-            set step [expr {$guess * $ratio / $probe_divisions}]
-            set wait [expr {$probe_windows * $guess * $ratio}]
+            set step [expr {$guess * $ratio / $gate_divisions}]
+            set wait [expr {$gate_windows * $probe_windows * $guess * $ratio}]
             lappend runs [arc_run [format p%03d [incr count]] $arc [levels $description] \
                 $guess $load $step $wait]
         }

@@ -177,28 +177,34 @@ templates are named ``constraint_related3_constrained3`` (``related_pin_transiti
 7. Results
 ==========
 
-``make char`` ran on 2026-12-20 from an empty ``build/char``, for xor2_1 and xnor2_1 on the
-netlists that ``signoff extract`` writes, at tt, ss and ff. It took 1.6 minutes on all 8 cores of
-the machine and 3.5 minutes held to 2 cores with ``taskset -c 0,1``, against a budget of 15
-minutes on 2 cores. An earlier run, with other jobs on the machine, took 2.3 and 4.1 minutes; its
-probe decks took 19 to 26 s on 8 cores and 13 to 14 s on 2, and its tables decks 89 to 109 s and
-52 to 73 s.
+``make char`` ran on 2026-12-20 from an empty ``build/char``, for xor2_1, xnor2_1 and xor3_1 on
+the netlists that ``signoff extract`` writes, at tt, ss and ff. It took 11.1 minutes on all 8
+cores of the machine. The tables deck of xor3_1 holds 440 runs and took 459 to 508 s at each
+corner, against 148 runs in 52 to 68 s for xor2_1 and xnor2_1, so the three xor3_1 decks set the
+time. Before xor3_1 was drawn the target took 1.6 minutes on 8 cores and 3.5 minutes held to 2
+cores with ``taskset -c 0,1``. The budget is 15 minutes on 2 cores; ``doc/budget.rst`` gives the
+minutes on 2 cores with xor3_1 and the plan for the tables decks.
+
+A combinational probe waits 48 guesses of the corner's delay for each edge, with 150 steps a
+guess. With 12 guesses the output of xor3_1 had not settled by the end of its window at tt and
+ss; with 300 steps a guess over the longer window a probe of xor2_1 took about 30 s against 8 s,
+and with 75 the delays found at ff spanned fewer than 100 steps, which stopped the build.
 
 Loading the models with ``.lib ... sky130.lib.spice tt`` takes about 8 s of every deck. The same
 files given as ``.include`` lines, as ``signoff`` writes them, load in under 1 s.
 
 ``signoff/ntv.toml`` gives the three committed files under ``lib/`` as the ``lib`` of each corner,
 and ``[[rebuilt]]`` compares them with the ones just built. ``signoff run signoff/ntv.toml`` on
-2026-12-20 gave the results below.
+2026-12-20, with xor3_1 in the library, gave the results below.
 
 =========  ==============  ==============================================================
 check      items passed    remarks
 =========  ==============  ==============================================================
-logic      13 of 13
-arcs       134 of 134      every delay, slew, energy, leakage and capacitance within its
+logic      19 of 19
+arcs       302 of 302      every delay, slew, energy, leakage and capacitance within its
                            limit
-liberty    44 of 44        the specify delays of both cells lie within their tables
-rebuilt    6 of 6          the committed LEF, Verilog and Liberty equal the rebuilt ones
+liberty    60 of 60        the specify delays of the three cells lie within their tables
+rebuilt    7 of 7          the committed LEF, Verilog and Liberty equal the rebuilt ones
 =========  ==============  ==============================================================
 
 An earlier run of a copy of the configuration, before the Verilog models had specify blocks, put

@@ -76,8 +76,11 @@ The table gives each failing case, its severity, the fix and the test or run tha
      - ngspice's default gmin of 1e-12 S passes more current than a cell leaks at ss.
      - medium
      - gmin and abstol of 1e-15 in every deck and in the ``[spice]`` options.
-     - ``tests/options.test`` holds ``tcl/ngspice.tcl`` to ``signoff/ntv.toml``. The leakage path
-       of the characteriser is not written yet. Row ``review:R8``.
+     - ``tests/options.test`` holds ``tcl/ngspice.tcl`` to ``signoff/ntv.toml``.
+       ``tests/char.test``: ``leakage-device`` sends one off nfet_01v8_lvt 0.42/0.35 through the
+       characteriser's leakage deck at ss_000C_0v36 and needs its supply current within 2 times of
+       the device study's off-current (6.35 fA against 5.98 fA), and ``leakage-default-gmin``
+       needs the same deck without gmin to land outside (366 fA).
    * - R9
      - Ten neighbours gave 610 junctions, past the 500 of an ordinary run.
      - medium

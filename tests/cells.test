@@ -43,7 +43,7 @@ set good "# comment\ndescription \"Two-input exclusive OR\"\npins {A B VGND VNB 
 
 test names-project {the project's folders give every cell and the drawn ones} -body {
     list [cells::names] [cells::names drawn]
-} -result {{slidx_ntv__dfxbp_1 slidx_ntv__xnor2_1 slidx_ntv__xor2_1 slidx_ntv__xor3_1} {slidx_ntv__xnor2_1 slidx_ntv__xor2_1}}
+} -result {{slidx_ntv__dfxbp_1 slidx_ntv__xnor2_1 slidx_ntv__xor2_1 slidx_ntv__xor3_1} {slidx_ntv__xnor2_1 slidx_ntv__xor2_1 slidx_ntv__xor3_1}}
 
 test names-unknown {an unknown set fails} -body {
     cells::names nokit

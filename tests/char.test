@@ -500,6 +500,62 @@ test simulated-netlist {the extracted netlist of xor2_1 is there to simulate} -b
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Leakage against the device study
+# ----------------------------------------------------------------------------
+
+# One off nfet_01v8_lvt 0.42/0.35 at ss through the leakage deck, against the
+# device study's own off-current run for the same device and corner
+set leak_corner  ss_000C_0v36
+set leak_netlist [file join $root tests cases char_leak_nfet.spice]
+set leak_cell [dict create cell char_leak_nfet netlist $leak_netlist \
+    ports [vectors::ports $leak_netlist char_leak_nfet] inputs A outputs {}]
+set leak_state {inputs {A 0} outputs {} when !A}
+
+# Supply current of the off state under the deck options given
+proc leak_current {options folder} {
+    global leak_cell leak_state leak_corner char_work
+    set saved $ngspice::options
+    set ngspice::options $options
+    try {
+        set run [char::state_run s01 $leak_state {}]
+        set deck [file join $char_work leakage $folder leakage.sp]
+        lassign [char::run_deck $deck [char::deck $leak_cell $leak_corner [list $run] leakage]] log
+    } finally {
+        set ngspice::options $saved
+    }
+    set vdd [dict get [ngspice::corner $leak_corner] vdd]
+    return [expr {[char::state_figures $log $run $deck $vdd {}] / $vdd}]
+}
+
+proc leak_ratio {current} {
+    return [expr {$current / $::study_off}]
+}
+
+if {[testConstraint simulated]} {
+    source [file join $root studies device device_study.tcl]
+    set study_deck [file join $char_work leakage study sweep.sp]
+    ngspice::write_file $study_deck [study::sweep_deck $leak_corner]
+    set study_sweep [study::read_sweep [ngspice::run $study_deck] $study_deck]
+    set study_off [expr {0.42 * [dict get $study_sweep ioff_n_w0.42_l0.35]}]
+}
+
+test leakage-device {one off nfet at ss leaks within 2 times of the device study} -constraints simulated -body {
+    set current [leak_current $ngspice::options device]
+    set ratio [leak_ratio $current]
+    list [expr {$ratio > 0.5 && $ratio < 2}] \
+        [format "%.3g A against %.3g A in the study" $current $study_off]
+} -match glob -result {1 *}
+
+# Without the fix the same deck must read the gmin floor, not the device
+test leakage-default-gmin {the deck under ngspice's default gmin lands outside 2 times} -constraints simulated -body {
+    set options [string trim [regsub {gmin=\S+} $ngspice::options ""]]
+    set current [leak_current $options default_gmin]
+    set ratio [leak_ratio $current]
+    list [regexp gmin $options] [expr {$ratio > 2 || $ratio < 0.5}] \
+        [format "%.3g A against %.3g A in the study" $current $study_off]
+} -match glob -result {0 1 *}
+
+# ----------------------------------------------------------------------------
 # Flip-flop runs
 # ----------------------------------------------------------------------------
 

@@ -23,10 +23,10 @@ module slidx_ntv__xnor2_1 (Y, A, B
     assign Y = !(A ^ B);
 
     specify
-        if (!B) (A -=> Y) = (767.001, 813.070);
-        if (B) (A +=> Y) = (478.800, 614.243);
-        if (!A) (B -=> Y) = (831.770, 855.530);
-        if (A) (B +=> Y) = (459.159, 579.807);
+        if (!B) (A -=> Y) = (767.001, 813.072);
+        if (B) (A +=> Y) = (478.800, 614.244);
+        if (!A) (B -=> Y) = (831.782, 855.532);
+        if (A) (B +=> Y) = (459.161, 579.807);
     endspecify
 endmodule
 
@@ -45,9 +45,40 @@ module slidx_ntv__xor2_1 (X, A, B
     assign X = A ^ B;
 
     specify
-        if (!B) (A +=> X) = (483.129, 646.863);
-        if (B) (A -=> X) = (701.801, 671.944);
+        if (!B) (A +=> X) = (483.129, 646.887);
+        if (B) (A -=> X) = (701.825, 671.944);
         if (!A) (B +=> X) = (470.067, 594.916);
-        if (A) (B -=> X) = (733.164, 696.938);
+        if (A) (B -=> X) = (733.197, 696.938);
+    endspecify
+endmodule
+
+module slidx_ntv__xor3_1 (X, A, B, C
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+    input  C;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`endif
+
+    assign X = A ^ B ^ C;
+
+    specify
+        if (!B && !C) (A +=> X) = (925.571, 1206.255);
+        if (!B && C) (A -=> X) = (1259.046, 1129.710);
+        if (B && !C) (A -=> X) = (1143.192, 1221.883);
+        if (B && C) (A +=> X) = (1281.943, 1349.275);
+        if (!A && !C) (B +=> X) = (911.727, 1153.013);
+        if (!A && C) (B -=> X) = (1205.725, 1115.833);
+        if (A && !C) (B -=> X) = (1176.024, 1246.889);
+        if (A && C) (B +=> X) = (1306.954, 1382.133);
+        if (!A && !B) (C +=> X) = (470.059, 595.447);
+        if (!A && B) (C -=> X) = (740.771, 706.577);
+        if (A && !B) (C -=> X) = (740.800, 706.576);
+        if (A && B) (C +=> X) = (470.032, 595.381);
     endspecify
 endmodule

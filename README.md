@@ -14,20 +14,23 @@ The table lists the cells that are drawn and pass the drawn checks.
 |---------------------|-------------------|-------------|-------------|
 | slidx_ntv__xor2_1   | X = A ^ B         | 5.06 × 2.72 | 12          |
 | slidx_ntv__xnor2_1  | Y = !(A ^ B)      | 5.06 × 2.72 | 12          |
+| slidx_ntv__xor3_1   | X = A ^ B ^ C     | 10.12 × 2.72 | 24         |
 
-Both cells are 11 sites wide (13.76 um², 1.57 times the kit's xor2_1 and xnor2_1 at 8.76 um²),
-run their inner met1 on two of the platform's tracks, and reach at least two access points on every
-signal pin in the OpenROAD pin-access run. Each cell carries an hvtp band from 2.34 um to its top
+xor3_1 is two halves of the xor2_1 circuit, the first making A ^ B and the second XOR-ing it with
+C. It is 22 sites wide (27.53 um², 1.16 times the kit's xor3_1 at 23.77 um²). xor2_1 and xnor2_1
+are 11 sites wide (13.76 um², 1.57 times the kit's xor2_1 and xnor2_1 at 8.76 um²).
+All three run their inner met1 on two of the platform's tracks, and reach at least two access
+points on every signal pin in the OpenROAD pin-access run. Each cell carries an hvtp band from 2.34 um to its top
 edge, so that it can sit diagonally between kit cells across a shared VPWR rail
 (`doc/design_review.rst`, H1), and the pfet_01v8 devices are 0.65 um wide to end 0.18 um below it.
-Both have Liberty at tt_025C_0v40, ss_000C_0v36 and ff_100C_0v44 under `lib/`, characterised on
-the netlists that `signoff extract` writes, and Verilog models whose specify delays come from the
+All three have Liberty at tt_025C_0v40, ss_000C_0v36 and ff_100C_0v44 under `lib/`,
+characterised on the netlists that `signoff extract` writes, and Verilog models whose specify delays come from the
 typical corner's tables (`doc/characterisation.rst`).
 
 The IMD flip-flop slidx_ntv__dfxbp_1 has a schematic, proven at tt, ss, ff, sf and fs
-(`doc/imd_flop.rst`), and xor3_1 a schematic that passes its vectors at the same corners; neither
-is drawn yet. dfxbp_2, xor2_2, xnor2_2, xor3_2, eq2_1 and eq2_2 are not designed yet. Each missing
-cell stands as a row in `signoff/pending`.
+(`doc/imd_flop.rst`); it is not drawn yet (section 7 of that page gives the layout study).
+dfxbp_2, xor2_2, xnor2_2, xor3_2, eq2_1 and eq2_2 are not designed yet. Each missing cell stands
+as a row in `signoff/pending`.
 
 ## 2. Commands
 
