@@ -158,13 +158,25 @@ proc char::probe_result {description runs log deck vdd seconds} {
 # ----------------------------------------------------------------------------
 
 # Step from the least predicted delay, window from the greatest predicted
-# delay plus slew, both at the run's load
-proc char::timing {probe load} {
+# delay plus slew, both at the run's load. With ARC (from 0), only that
+# arc's two edges count, so a fast arc of a deep cell gets a short window
+# and a slow one a coarse step.
+proc char::timing {probe load {arc ""}} {
     variable divisions
     variable windows
-    set delays [lmap fit [dict get $probe delays] {on_line $fit $load}]
+    set delay_fits [dict get $probe delays]
+    set slew_fits [dict get $probe slews]
+    if {$arc ne ""} {
+        set first [expr {2 * $arc}]
+        if {$arc < 0 || $first + 1 >= [llength $delay_fits]} {
+            error [format "%s: the probe has no arc %s" [dict get $probe cell] $arc]
+        }
+        set delay_fits [lrange $delay_fits $first [expr {$first + 1}]]
+        set slew_fits [lrange $slew_fits $first [expr {$first + 1}]]
+    }
+    set delays [lmap fit $delay_fits {on_line $fit $load}]
     set slowest [list]
-    foreach delay_fit [dict get $probe delays] slew_fit [dict get $probe slews] {
+    foreach delay_fit $delay_fits slew_fit $slew_fits {
         lappend slowest [expr {[on_line $delay_fit $load] + [on_line $slew_fit $load]}]
     }
     set least_delay [least $delays]
@@ -179,12 +191,13 @@ proc char::table_runs {description index probe} {
     set runs [list]
     set points [list]
     set count 0
+    set arc_number 0
     foreach arc [dict get $description arcs] {
         set slew_index 0
         foreach slew [dict get $index slew] {
             set load_index 0
             foreach load [dict get $index load $cell] {
-                lassign [timing $probe $load] step wait
+                lassign [timing $probe $load $arc_number] step wait
                 lappend runs [arc_run [format r%03d [incr count]] $arc [levels $description] \
                     $slew $load $step $wait]
                 lappend points [list $arc $slew_index $load_index $load]
@@ -192,6 +205,7 @@ proc char::table_runs {description index probe} {
             }
             incr slew_index
         }
+        incr arc_number
     }
     set states [dict get $description states]
     set count 0

@@ -71,12 +71,13 @@ loads. VPB shares the VPWR source, so its junction current is part of the supply
 ===========================
 
 The probe gives, for every arc and output edge, a straight line of delay and of slew against load.
-In the tables deck the maximum time step of each run is the least delay that these lines predict
-at the run's load over 150, and each window lasts four times the greatest predicted delay plus
-slew after the input ramp. The probe itself steps from a slew set for each process, which lies
-below the fan-out-of-one delay of every cell there. Its step is that slew times the root of the
-load over 2 fF, over 300, and each of its windows lasts twelve times as long. A flop's probe uses
-ten times the slew.
+In the tables deck the maximum time step of each run is the lesser of the two delays that its
+arc's lines predict at the run's load, over 150, and each window lasts four times the greater
+predicted delay plus slew of that arc after the input ramp. The probe itself steps from a slew set
+for each process, which lies below the fan-out-of-one delay of every cell there. A combinational
+probe steps that slew times the root of the load over 2 fF, over 150, and each of its windows
+lasts 48 times that slew and root. A flop's probe steps the same product over 300, with windows
+twelve times as long, and uses ten times the slew.
 
 =========  ===============
 process    probe slew (ns)
@@ -178,12 +179,14 @@ templates are named ``constraint_related3_constrained3`` (``related_pin_transiti
 ==========
 
 ``make char`` ran on 2026-12-20 from an empty ``build/char``, for xor2_1, xnor2_1 and xor3_1 on
-the netlists that ``signoff extract`` writes, at tt, ss and ff. It took 11.1 minutes on all 8
-cores of the machine. The tables deck of xor3_1 holds 440 runs and took 459 to 508 s at each
-corner, against 148 runs in 52 to 68 s for xor2_1 and xnor2_1, so the three xor3_1 decks set the
-time. Before xor3_1 was drawn the target took 1.6 minutes on 8 cores and 3.5 minutes held to 2
-cores with ``taskset -c 0,1``. The budget is 15 minutes on 2 cores; ``doc/budget.rst`` gives the
-minutes on 2 cores with xor3_1 and the plan for the tables decks.
+the netlists that ``signoff extract`` writes, at tt, ss and ff. Each table run takes its step and
+window from its own arc's two edges in the probe. Held to 6 cores with ``taskset -c 2-7`` while
+another run used the other two, it took 6.7 minutes; the tables deck of xor3_1 holds 440 runs and
+took 211 to 249 s at each corner, against 148 runs in 37 to 45 s for xor2_1 and xnor2_1. When one
+step and one window served every arc of a cell at a load, the same decks took 459 to 508 s and 52
+to 68 s, and the target 11.1 minutes on 8 cores. Before xor3_1 was drawn the target took 1.6
+minutes on 8 cores and 3.5 minutes held to 2 cores. The budget is 15 minutes on 2 cores;
+``doc/budget.rst`` gives the minutes on 2 cores with xor3_1.
 
 A combinational probe waits 48 guesses of the corner's delay for each edge, with 150 steps a
 guess. With 12 guesses the output of xor3_1 had not settled by the end of its window at tt and

@@ -277,6 +277,17 @@ test timing-orders {the step follows the fastest edge and the window the slowest
     list {*}[lmap value $forward {format %.4g $value}] [expr {$forward eq $backward}]
 } -result {2e-09 2.8e-06 1}
 
+test timing-arc {with an arc, only its two edges set the step and the window} -body {
+    set lines {{3e-7 0} {5e-7 0} {1e-6 0} {2e-6 0}}
+    set slews {{1e-7 0} {2e-7 0} {3e-7 0} {4e-7 0}}
+    set probe [dict create cell one delays $lines slews $slews]
+    lmap arc {0 1} {lmap value [char::timing $probe 1e-15 $arc] {format %.4g $value}}
+} -result {{2e-09 2.8e-06} {6.667e-09 9.6e-06}}
+
+test timing-arc-missing {an arc the probe does not hold fails} -body {
+    char::timing [dict create cell one delays {{3e-7 0} {5e-7 0}} slews {{1e-7 0} {2e-7 0}}] 1e-15 1
+} -returnCodes error -result {one: the probe has no arc 1}
+
 test timing-negative {a probe line that predicts no positive delay fails} -body {
     char::timing [dict create cell one delays {{-1e-7 0}} slews {{1e-7 0}}] 1e-15
 } -returnCodes error -match glob -result {one: the probe predicts no positive delay*}
@@ -316,7 +327,8 @@ test probe-orders {the probe takes each input's greatest capacitance, in both or
 proc collect_xor2 {charges} {
     global xor2
     set index [dict create light 3e-15 slew {1e-7} load [dict create slidx_ntv__xor2_1 {3e-15}]]
-    set probe [dict create cell slidx_ntv__xor2_1 delays {{4e-7 0}} slews {{2e-7 0}}]
+    # The probe holds a rise and a fall line for each of the four arcs
+    set probe [dict create cell slidx_ntv__xor2_1 delays [lrepeat 8 {4e-7 0}] slews [lrepeat 8 {2e-7 0}]]
     lassign [char::table_runs $xor2 $index $probe] runs points
     set text ""
     foreach run $runs charge $charges {
