@@ -445,6 +445,17 @@ proc vectors::flop_deck {plan corner_name {scale 1.0}} {
 
 # Each check is {measure_name vector_label output expected_bit}. An output
 # passes within 10 % of VDD from its rail, exactly at the limit included.
+# One printed figure of a run, or an error that starts with WHERE
+proc vectors::figure {text name where} {
+    if {[catch {ngspice::figures $text [list $name] $where} figures]} {
+        if {[string first $where $figures] != 0} {
+            set figures "$where: $figures"
+        }
+        return -code error $figures
+    }
+    return [dict get $figures $name]
+}
+
 proc vectors::judge {text cell corner vdd checks {noun vector}} {
     set low_limit  [expr {0.1 * $vdd}]
     set high_limit [expr {0.9 * $vdd}]
@@ -461,14 +472,10 @@ proc vectors::judge {text cell corner vdd checks {noun vector}} {
         set where "$cell $corner $noun $label output $output"
 
         # Printed value
-        if {[catch {ngspice::figures $text [list $name] $where} figures]} {
-            if {[string first $where $figures] != 0} {
-                set figures "$where: $figures"
-            }
-            lappend failures $figures
+        if {[catch {figure $text $name $where} level]} {
+            lappend failures $level
             continue
         }
-        set level [dict get $figures $name]
 
         # Level against rail
         if {$expected} {
@@ -514,14 +521,10 @@ proc vectors::judge_flop {text cell corner vdd plan step} {
     foreach delay [dict get $plan delays] {
         lassign $delay name number output direction
         set where "$cell $corner capture $number output $output CLK to Q"
-        if {[catch {ngspice::figures $text [list $name] $where} figures]} {
-            if {[string first $where $figures] != 0} {
-                set figures "$where: $figures"
-            }
-            lappend failures $figures
+        if {[catch {figure $text $name $where} value]} {
+            lappend failures $value
             continue
         }
-        set value [dict get $figures $name]
         if {$value <= 0} {
             lappend failures [format "%s = %.4g s, not after the clock edge" $where $value]
             continue
