@@ -6,31 +6,38 @@ Build budgets
 =========================
 
 ``make check`` runs every step below in turn and prints the minutes of each. The table gives the
-minutes of one run of ``bash .ci/run`` in a fresh clone of main with an empty HOME, held to 2
-cores of the 8-core machine with ``taskset -c 0,1`` so that ``nproc`` also gave 2 (2026-12-20),
-against the budget of each target. Targets without a budget of their own are marked so.
+minutes of one run of ``bash .ci/run`` in a fresh clone of main (commit 7cc8e89) with an empty
+HOME, held to 2 cores of the 8-core machine with ``taskset -c 0,1`` so that ``nproc`` also gave 2
+(2026-12-20), against the budget of each target. Targets without a budget of their own are marked
+so. Other jobs ran on the remaining six cores at the time.
 
 ===========  ==================================================  ============  ===============
 target       does                                                2 cores       budget, 2 cores
 ===========  ==================================================  ============  ===============
-layout       Magic Tcl for each cell, GDS and LEF                0.0           1 min
+layout       Magic Tcl for each cell, GDS and LEF                0.1           1 min
 extract      ``signoff extract`` for each cell                   0.1           1 min
-verilog      functional Verilog models                           0.0           (none)
-test         tcltest files under ``tests/``, 311 cases           1.8           3 min
+char         probes and tables of xor2_1, xnor2_1 and xor3_1     14.9          15 min
+             at tt, ss and ff, Liberty of each corner
+verilog      Verilog models with specify blocks                  0.0           (none)
+test         tcltest files under ``tests/``, 342 cases           1.7           3 min
 docs         every document under ``doc/`` through docutils      0.1           (none)
-device       device study at five corners                        0.3           (none)
+device       device study at five corners                        0.2           (none)
 vectors      function check, schematics at five corners and      0.1           (none)
              extracted netlists at sf and fs
 lvtn_hvtp    lvtn.9 and lvtn.2 on the abutment arrays            0.1           (none)
-pin_access   OpenROAD pin access, 2 cells in N and FS            0.1           (none)
-flop         flop schematic proof at five corners and the hold   2.5           (none)
+pin_access   OpenROAD pin access, 3 cells in N and FS            0.1           (none)
+flop         flop schematic proof at five corners and the hold   2.6           (none)
              bench under ``signoff sim`` at tt, ss and ff
-signoff      ``signoff run signoff/ntv.toml``, whole             0.3           25 min
+signoff      ``signoff run signoff/ntv.toml``, whole             0.6           25 min
 ===========  ==================================================  ============  ===============
 
-The whole of ``make check`` took 5.4 minutes on 2 cores, and every target with a budget is inside
-it. The hold bench alone takes about 19 s on one core at tt: one capture run and one run of 130
-CLK-to-Q delays at 1/100 of a delay a step.
+The whole of ``make check`` took 20.6 minutes on 2 cores, and every target with a budget is inside
+it. The characterisation is 0.1 minute inside its budget. Its three tables decks of xor3_1 took 201
+to 248 s each and its nine probe and nine tables decks share two cores, so another cell of its size
+would take it past 15 minutes. The plan to meet the budget then is to start the longest
+decks first and to split each tables deck of a three-input cell by input, which keeps the step
+rules of each run as they are. The hold bench alone takes about 19 s on one core at tt: one
+capture run and one run of 130 CLK-to-Q delays at 1/100 of a delay a step.
 
 2. Where the time goes
 ======================
@@ -46,7 +53,5 @@ thread each.
 3. Not measured yet
 ===================
 
-The characterisation target (budget 15 minutes) is not part of ``make check`` yet, and its
-minutes on 2 cores with one thread a run are not measured. The routed block (budget 5 minutes)
-does not exist yet. Both stand as ``study:budget:char`` and ``study:budget:block`` in
+The routed block (budget 5 minutes) does not exist yet and stands as ``study:budget:block`` in
 ``signoff/pending``.

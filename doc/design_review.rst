@@ -92,8 +92,8 @@ The table gives each failing case, its severity, the fix and the test or run tha
      - medium
      - Device study measures seconds per run, the hold bench is separate from the curve, and every
        deck sets its maximum step.
-     - ``make device`` (seconds per transient at each corner) and ``doc/budget.rst``. The
-       characterisation and hold budgets are not measured yet. Row ``review:R10``.
+     - ``make device`` (seconds per transient at each corner) and ``doc/budget.rst``, which gives
+       the minutes of the hold bench and of ``make char`` on 2 cores.
 
 2. Second review
 ================
