@@ -430,7 +430,10 @@ proc char::usage {} {
     return 2
 }
 
-# Constraint jobs ahead of the others, because they run longest
+# Constraint jobs ahead of the others, because they run longest, then the
+# cells with the most arcs (inputs times side states), so that two cores
+# do not end on the longest decks one after the other. lsort keeps the
+# order of equal jobs.
 proc char::order_jobs {commands} {
     set first [list]
     set rest [list]
@@ -438,10 +441,19 @@ proc char::order_jobs {commands} {
         if {[string match constraints* $name]} {
             lappend first $name $words
         } else {
-            lappend rest $name $words
+            set cell [lindex $name 1]
+            set arcs 0
+            if {![catch {cells::get $cell} info] && [dict exists $info inputs]} {
+                set count [llength [dict get $info inputs]]
+                set arcs [expr {$count * (1 << ($count - 1))}]
+            }
+            lappend rest [list $arcs $name $words]
         }
     }
-    return [concat $first $rest]
+    foreach job [lsort -decreasing -integer -index 0 $rest] {
+        lappend first [lindex $job 1] [lindex $job 2]
+    }
+    return $first
 }
 
 proc char::main {arguments} {

@@ -32,11 +32,12 @@ signoff      ``signoff run signoff/ntv.toml``, whole             0.6           2
 ===========  ==================================================  ============  ===============
 
 The whole of ``make check`` took 20.6 minutes on 2 cores, and every target with a budget is inside
-it. The characterisation is 0.1 minute inside its budget. Its three tables decks of xor3_1 took 201
-to 248 s each and its nine probe and nine tables decks share two cores, so another cell of its size
-would take it past 15 minutes. The plan to meet the budget then is to start the longest
-decks first and to split each tables deck of a three-input cell by input, which keeps the step
-rules of each run as they are. The hold bench alone takes about 19 s on one core at tt: one
+it. The characterisation was 0.1 minute inside its budget. Its three tables decks of xor3_1 took
+201 to 248 s each, and its nine probe and nine tables decks share two cores. ``char/characterise.tcl``
+now starts the decks of the cell with the most arcs first. With that order ``make char`` alone,
+from an empty ``build/char`` and held to 2 cores on an otherwise idle machine, took 11.3 minutes
+(2026-12-20). If another cell takes it past 15 minutes, the plan is to split each tables deck of a
+three-input cell by input, which keeps the step rules of each run as they are. The hold bench alone takes about 19 s on one core at tt: one
 capture run and one run of 130 CLK-to-Q delays at 1/100 of a delay a step.
 
 2. Where the time goes

@@ -288,6 +288,13 @@ test timing-arc-missing {an arc the probe does not hold fails} -body {
     char::timing [dict create cell one delays {{3e-7 0} {5e-7 0}} slews {{1e-7 0} {2e-7 0}}] 1e-15 1
 } -returnCodes error -result {one: the probe has no arc 1}
 
+test order-jobs {constraints first, then the cell with more arcs, in both orders} -body {
+    set two {{tables slidx_ntv__xor2_1 tt} a {tables slidx_ntv__xor3_1 tt} b {constraints slidx_ntv__dfxbp_1 tt setup} c}
+    set forward [char::order_jobs $two]
+    set backward [char::order_jobs [list {*}[lrange $two 2 3] {*}[lrange $two 0 1] {*}[lrange $two 4 5]]]
+    list [dict values $forward] [expr {$forward eq $backward}]
+} -result {{c b a} 1}
+
 test timing-negative {a probe line that predicts no positive delay fails} -body {
     char::timing [dict create cell one delays {{-1e-7 0}} slews {{1e-7 0}}] 1e-15
 } -returnCodes error -match glob -result {one: the probe predicts no positive delay*}
