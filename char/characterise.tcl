@@ -53,10 +53,7 @@ proc char::folder {build cell corner} {
 proc char::guess {corner_name} {
     variable guesses
     set process [dict get [ngspice::corner $corner_name] process]
-    if {![dict exists $guesses $process]} {
-        error "no probe slew for process $process"
-    }
-    return [dict get $guesses $process]
+    return [ngspice::per_process $guesses $process "probe slew"]
 }
 
 proc char::levels {description} {

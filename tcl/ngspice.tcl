@@ -26,6 +26,15 @@ proc ngspice::corner {name} {
     return [dict get $corners $name]
 }
 
+# The value of TABLE for a process; WHAT names it in the error of a process
+# that the table lacks
+proc ngspice::per_process {table process what} {
+    if {![dict exists $table $process]} {
+        error "no $what for process $process"
+    }
+    return [dict get $table $process]
+}
+
 proc ngspice::models {} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"

@@ -6,6 +6,14 @@ package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl ngspice.tcl]
 
+test per-process-value {a process's value is read from its table} -body {
+    ngspice::per_process {tt 1e-7 ss 2e-6} ss "probe slew"
+} -result 2e-6
+
+test per-process-missing {a process that the table lacks fails with what was sought} -body {
+    ngspice::per_process {tt 1e-7 ss 2e-6} nokit "probe slew"
+} -returnCodes error -result {no probe slew for process nokit}
+
 test figures-read {name = value lines become a dict} -body {
     ngspice::figures "tphl                =  6.724330e-07 targ=  1.6e-06\nidc = 1.5\n" {tphl idc}
 } -result {tphl 6.72433e-7 idc 1.5}

@@ -64,10 +64,7 @@ proc imd::signoff_setup {} {
 
 proc imd::phase {process} {
     variable phases
-    if {![dict exists $phases $process]} {
-        error "no clock phase for process $process"
-    }
-    return [dict get $phases $process]
+    return [ngspice::per_process $phases $process "clock phase"]
 }
 
 # ----------------------------------------------------------------------------

@@ -360,10 +360,7 @@ proc vectors::flop_plan {cell netlist} {
 proc vectors::flop_phase {corner_name} {
     variable phases
     set process [dict get [ngspice::corner $corner_name] process]
-    if {![dict exists $phases $process]} {
-        error "no clock phase for process $process"
-    }
-    return [dict get $phases $process]
+    return [ngspice::per_process $phases $process "clock phase"]
 }
 
 proc vectors::flop_step {corner_name {scale 1.0}} {
