@@ -393,14 +393,16 @@ and 85 pA at fs.
 7. Layout status
 ================
 
-The flop is not drawn yet. This section records what the layout study of 2026-12-20 found, so the
-next attempt starts from it.
+The flop is not drawn yet. This section records the two layout studies of 2026-12-20, so the next
+attempt starts from them. Neither study left code in the repository.
 
-The template now holds what the flop needs beyond the combinational cells: a column with an nfet
-and no pfet (the retention fingers, MN3 to MN8, MN13), a column with a pfet and no nfet, and pfet
-runs 0.42 um wide for the precharge devices. Both XOR layouts build unchanged with it (their Magic
-views compare equal before and after). Without those columns the eight-finger retention devices
-would each carry an unused pfet.
+The template holds what the flop needs beyond the combinational cells: a column with an nfet and no
+pfet (the retention fingers, MN3 to MN8, MN13), a column with a pfet and no nfet, and pfet runs
+0.42 um wide for the precharge devices. Both XOR layouts build unchanged with it (their Magic views
+compare equal before and after).
+
+7.1 First study: hand routing
+-----------------------------
 
 The floorplan studied places, from left to right: the output inverters, the pfets whose source is
 VPWR (MP3, MP4, MP7, MP8) as pfet-only columns, the latch (MN1, MN2, MN5, MN6, MN9, MN10 with MP1
@@ -409,14 +411,82 @@ MN8, the DB inverter, MN13 with MP6 and MP5). The two finger blocks share one CL
 the 0.21 um widening of each contacted gap that lets a vertical li1 wire pass between two gate
 pads, this floorplan is 68 sites wide (85 um2, 3.6 times sky130_fd_sc_hd__dfxbp_1).
 
-Routing is what stops it. In a column that holds a gate pad, li1 can run horizontally only on the
-lanes at y = 0.85 um (if the pad's cut is raised 0.03 um, which the flop can afford by starting its
-pfet row 0.025 um higher), 1.53 um and 2.21 um; with the three met1 tracks that the plan allows the
-flop, that is six horizontal paths, and every vertical li1 wire of another net that crosses a lane
-closes it at that x. The six latch nets (QB, QQ, S, R, SB, RB) all reach past the latch, so six
-nets cross every column at the latch's edge, and a pfet supply contact takes the 1.87 um and 2.21
-um lanes at its own column. Hand routing of this floorplan and a maze search with rip-up, both
-outside the repository, did not close: each order that routed five of the latch nets left the
-sixth with no path. The options for the next attempt are a floorplan whose latch nets leave in
-both directions, fewer supply contacts inside the latch, or a change of the plan's limit of three
-inner met1 tracks for the flop, which needs its own review finding before any layout relies on it.
+In a column that holds a gate pad, li1 can run horizontally only on the lanes at y = 0.85 um (if
+the pad's cut is raised 0.03 um), 1.53 um and 2.21 um; with the three met1 tracks that the plan
+allows the flop, that is six horizontal paths, and every vertical li1 wire of another net closes a
+lane at its x. The six latch nets (QB, QQ, S, R, SB, RB) all reach past the latch, so six nets cross
+every column at the latch's edge. Hand routing and a maze search with rip-up did not close: each
+order that routed five of the latch nets left the sixth with no path.
+
+7.2 Second study: a routing grid and a negotiated search
+--------------------------------------------------------
+
+The second study drew the flop at a fixed gate pitch of 0.68 um, so that every gap and gate centre
+lies on a 0.34 um grid that matches the li1 lanes (y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um).
+The geometry that this needs is listed below.
+
+==============================  ============================================================
+item                            value
+==============================  ============================================================
+gate pitch                      0.68 um; contacted gaps 0.33 um between nfet gate edges
+pad cut                         y = 1.105 to 1.275 um, so li1 at 0.85 um passes under a pad
+pfet row, psdm                  from 1.51 um and 1.385 um (licon.9 and psdm enclosure)
+met1 tracks                     0.51, 1.19 and 1.87 um (never neighbours, so P4 never binds)
+retention fingers               no pad; one poly strip at y = 0.145 to 0.295 um under the nfet row
+pfet-only clock gate            its poly carried down to the strip through a column with no nfet
+empty columns                   no poly; a diffusion runs on under one only between equal nets
+==============================  ============================================================
+
+One complete flop drawn in this geometry (with its routing still shorted) gave only nwell.4, LU.2
+and LU.3 under Magic's full rule deck, the same three that every cell shows before a tap, so the
+pitch, the strip and the raised pad are clean.
+
+The routing was searched with negotiated congestion over that grid, outside the repository. The
+search modelled the 0.08 um li1 end of each contact and pad (either both sides or both ends), poly
+bridges between gates of one net, met1 straps with 0.29 x 0.23 um pads and no mcons on neighbouring
+grid points, and pin access. The counts of shorted grid points that it left are given below. Each
+row is the best of two to eight seeds of 150 to 300 iterations.
+
+==========================================================  ===========  ===========
+case                                                        columns      shorts left
+==========================================================  ===========  ===========
+latch alone (MN1, MN2, MN5, MN6, MN9, MN10, MP1 to MP4,     43           0
+MP7, MP8), an empty column after each gap
+the same latch, three nets leaving on each side             51           1
+the same latch, all six nets leaving on one side            51           15
+the same latch with two empty columns after each gap,       83           0
+three nets leaving on each side
+the same, four nets leaving on one side and two on the      83           1
+other
+the same, all six nets leaving on one side                  83           6
+outputs and latch, the pins held clear                      51           0
+finger block, MN13, evaluation path and DB inverter         53           0
+whole flop, latch beside the finger blocks                  77 to 115    5
+(about fifteen floorplans, pins not held clear)
+whole flop, latch beside the finger blocks, pins held       111 to 153   8
+clear (eight floorplans)
+whole flop, latch halves on either side of the finger       91 to 119    20
+blocks, pins held clear
+whole flop with a fourth met1 track at 2.21 um, pins held   121          5
+clear
+==========================================================  ===========  ===========
+
+A whole-flop floorplan of 77 to 153 grid columns is 58 to 114 sites (73 to 143 um2, 3.1 to 6.0
+times sky130_fd_sc_hd__dfxbp_1). A pin is held clear when no other net has an mcon within one grid
+point of it, so that a router's pad beside it keeps 0.14 um from every met1 pad. Holding the other
+nets' li1 away as well blocked the output inverters' own gate pads.
+
+The latch is where it fails. It routes alone, and with one empty column after each gap it does not
+route once its nets must also leave it. With two empty columns after each gap (83 grid columns for
+the latch alone) it routes with three nets leaving on each side: QB, S and SB towards MN4 and the
+MN15 fingers, QQ, R and RB towards MN3 and the MN14 fingers. A fourth met1 track did not close the
+whole flop either, so the three-track limit of the plan is not the only obstacle.
+
+A floorplan built on that latch puts the MN15 block on one side of it and the MN14 block on the
+other, so the clock strip is split in two and CLK, and SB or RB for the evaluation path, must also
+cross the latch. With the Q inverter at one end, the DB inverter and the D pin at the other, and the
+Q_N inverter between MN13 and the evaluation path, such a floorplan is 153 to 161 grid columns (114
+to 120 sites, 6.0 to 6.3 times sky130_fd_sc_hd__dfxbp_1) and its best search left 4 shorts, all
+inside the latch, which a rip-up of one to four nets at a time did not remove. The size alone
+argues for split nfet and pfet gates with offset pads, as the kit's flops use, before the next
+attempt draws any of this.

@@ -28,7 +28,7 @@ characterised on the netlists that `signoff extract` writes, and Verilog models 
 typical corner's tables (`doc/characterisation.rst`).
 
 The IMD flip-flop slidx_ntv__dfxbp_1 has a schematic, proven at tt, ss, ff, sf and fs
-(`doc/imd_flop.rst`); it is not drawn yet (section 7 of that page gives the layout study).
+(`doc/imd_flop.rst`); it is not drawn yet (section 7 of that page gives the two layout studies).
 dfxbp_2, xor2_2, xnor2_2, xor3_2, eq2_1 and eq2_2 are not designed yet. Each missing cell stands
 as a row in `signoff/pending`.
 
