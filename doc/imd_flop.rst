@@ -462,7 +462,7 @@ the same, all six nets leaving on one side                  83           6
 outputs and latch, the pins held clear                      51           0
 finger block, MN13, evaluation path and DB inverter         53           0
 whole flop, latch beside the finger blocks                  77 to 115    5
-(about fifteen floorplans, pins not held clear)
+(about thirty floorplans, pins not held clear)
 whole flop, latch beside the finger blocks, pins held       111 to 153   8
 clear (eight floorplans)
 whole flop, latch halves on either side of the finger       91 to 119    20
