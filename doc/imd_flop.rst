@@ -487,6 +487,6 @@ other, so the clock strip is split in two and CLK, and SB or RB for the evaluati
 cross the latch. With the Q inverter at one end, the DB inverter and the D pin at the other, and the
 Q_N inverter between MN13 and the evaluation path, such a floorplan is 153 to 161 grid columns (114
 to 120 sites, 6.0 to 6.3 times sky130_fd_sc_hd__dfxbp_1) and its best search left 4 shorts, all
-inside the latch, which a rip-up of one to four nets at a time did not remove. The size alone
+inside the latch, which a rip-up of one to five nets at a time did not remove. The size alone
 argues for split nfet and pfet gates with offset pads, as the kit's flops use, before the next
 attempt draws any of this.
