@@ -10,13 +10,14 @@ PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/ntv.toml
+FLOW_HOME ?= /opt/orfs/flow
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/slidx_ntv__%.lib)
 
-.PHONY: all layout extract verilog views device vectors lvtn_hvtp pin_access flop test docs signoff check clean
+.PHONY: all layout extract verilog views device vectors lvtn_hvtp pin_access flop block test docs signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -106,14 +107,36 @@ docs:
 	done
 
 # ----------------------------------------------------------------------------
+# Routed block: OpenROAD flow scripts on the given netlist, then its figures
+# ----------------------------------------------------------------------------
+
+BLOCK_RUN     := build/block
+BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/secded/base
+BLOCK_LOGS    := $(BLOCK_RUN)/logs/sky130hd/secded/base
+
+block: $(BLOCK_RUN)/summary.txt
+
+$(BLOCK_RUN)/summary.txt: block/secded.v block/config.mk block/constraint.sdc block/dont_touch.tcl \
+        block/release.tcl block/report.tcl block/summary.tcl $(GDS) $(LEF) build/lib/slidx_ntv__tt_025C_0v40.lib
+	rm -rf $(BLOCK_RUN)
+	@mkdir -p $(BLOCK_RUN) build/log
+	cd $(BLOCK_RUN) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \
+	    FLOW_HOME=$(FLOW_HOME) NUM_CORES=$$(nproc) > $(CURDIR)/build/log/block.txt 2>&1 \
+	    || (tail -30 $(CURDIR)/build/log/block.txt; exit 1)
+	ODB=$(BLOCK_RESULTS)/6_final.odb DUMP=$(BLOCK_RUN)/dump.txt \
+	    openroad -no_init -exit block/report.tcl > build/log/block_report.txt 2>&1
+	tclsh block/summary.tcl block/secded.v $(BLOCK_RUN)/dump.txt $(BLOCK_LOGS)/5_2_route.log $@
+
+# ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: layout verilog char
+signoff: layout verilog char $(BLOCK_RUN)/summary.txt
 	signoff run $(CONFIG)
 
 # Every step runs even after a failure, so one CI run shows them all
-STEPS := layout extract char verilog test docs device vectors lvtn_hvtp pin_access flop signoff
+STEPS := layout extract char verilog block test docs device vectors lvtn_hvtp pin_access flop signoff
 
 check:
 	@mkdir -p build; rm -f build/minutes.txt; failed=""; \

@@ -19,6 +19,8 @@ extract      ``signoff extract`` for each cell                   0.1           1
 char         probes and tables of xor2_1, xnor2_1 and xor3_1     14.9          15 min
              at tt, ss and ff, Liberty of each corner
 verilog      Verilog models with specify blocks                  0.0           (none)
+block        OpenROAD-flow-scripts on the SECDED block, its                    5 min
+             dump and summary
 test         tcltest files under ``tests/``, 342 cases           1.7           3 min
 docs         every document under ``doc/`` through docutils      0.1           (none)
 device       device study at five corners                        0.2           (none)
@@ -30,6 +32,9 @@ flop         flop schematic proof at five corners and the hold   2.6           (
              bench under ``signoff sim`` at tt, ss and ff
 signoff      ``signoff run signoff/ntv.toml``, whole             0.6           25 min
 ===========  ==================================================  ============  ===============
+
+The block was not part of that run. ``make block`` alone took 2.0 minutes on 8 cores
+(2026-12-20), and its minutes on 2 cores are not measured yet (section 3).
 
 The whole of ``make check`` took 20.6 minutes on 2 cores, and every target with a budget is inside
 it. The characterisation was 0.1 minute inside its budget. Its three tables decks of xor3_1 took
@@ -54,5 +59,5 @@ thread each.
 3. Not measured yet
 ===================
 
-The routed block (budget 5 minutes) does not exist yet and stands as ``study:budget:block`` in
-``signoff/pending``.
+The minutes of ``make block`` on 2 cores (budget 5 minutes) are not measured yet. The target stands
+as ``study:budget:block`` in ``signoff/pending`` until they are.

@@ -177,7 +177,8 @@ whose test or run has not landed stands in ``signoff/pending`` as ``review:P<n>`
      - high
      - The block is built once every listed cell has Liberty, and each later cell is drawn,
        characterised and placed in the block in one issue.
-     - Not landed (no block yet). Row ``review:P3``.
+     - ``make block``, and ``signoff run`` routed passing on every landing with xor2_1, xnor2_1
+       and xor3_1 in the block. Its registers are kit registers until the flop is drawn.
    * - P4
      - Two 0.23 um pads at the same x on neighbouring tracks leave 0.11 um of met1 spacing.
      - medium
@@ -238,3 +239,74 @@ that the landed cells carry.
        neighbour's hvtp above and below the rail. Every pfet_01v8 gate ends 0.18 um or more below
        it (hvtp.4), so the pull-up row is 0.65 um tall and its supply contacts sit at 1.925 um.
      - ``signoff run`` drc and abutment on every run, and ``make lvtn_hvtp``.
+
+5. Fourth review
+================
+
+Two layout studies of the flop did not close, and a schematic run showed that stacked precharge
+devices need fewer retention fingers, so the plan was changed. One reader worked cases through the
+changed parts, which cover the flop's core, its drawing and the block's registers. The hvtp band
+was also held against the kit's GDS, and no fault was found in it. A row whose test or run has not
+landed stands in ``signoff/pending`` as ``review:Q<n>``. The table gives each failing case, its
+severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The hold row fails by a whole flip and never by drift. On the schematic the stacked core
+       with two fingers holds a CLK dip to VDD - 0.20 V and flips at VDD - 0.22 V at tt, ss and
+       ff, and the present eight-finger core flips at VDD - 0.22 V at tt and ss. The plan still
+       argued hold from a precharge device a few hundred times weaker, which no longer fits
+       CLK-gated retention. A dip below VDD/2 held for 100 delays is a clock low, so no
+       margin in depth can be set.
+     - high
+     - The hold argument is rewritten around CLK-gated retention. The deepest dip held is
+       measured on the extracted netlist for both cores and given beside noise_hold, and the
+       finger count is chosen on the extracted netlist.
+     - Not landed. The dip search and the finger count on the extracted netlist come with the
+       flop's layout. Row ``review:Q1``.
+   * - Q2
+     - The plan blamed the eight fingers for the failed flop layout, but the layout study routed
+       the finger block alone without a short and found the failure in the latch. Six fingers
+       once passed at tt, ss, ff and sf.
+     - medium
+     - The stacking is claimed for area only, and the latch is drawn in the kit's flop style
+       (split gates, free li1), where the studies failed.
+     - Not landed, because the flop is not drawn. Its drawn checks and pin-access run come with
+       the layout. Row ``review:Q2``.
+   * - Q3
+     - Once the IMD flop replaces the kit registers, every clock sink and every register net
+       touches a library cell. Marking every library net dont_touch then leaves clock-tree
+       synthesis a clock net that it may not buffer, or stops the flow on an ODB error.
+     - high
+     - The clock net stays off the dont_touch list and is built by clock-tree synthesis, and the
+       datasheet lists the cells that the flow added.
+     - Not landed. The block's registers are still kit registers until the flop is
+       characterised. The cells that the flow added are listed in Routed block, section 4. Row
+       ``review:Q3``.
+   * - Q4
+     - The block passes the routed check while its kit registers do not capture at ss 0.36 V and
+       need 125 us phases at tt, and the flow's timing report mixes 1.8 V and 0.40 V Liberty. A
+       copied recipe would then show clean timing for a block that cannot be clocked.
+     - medium
+     - The block proves placement, routing, DRC and LVS only, and its datasheet says so. No
+       timing figure from mixed Liberty is given as a result. A library clock buffer and inverter
+       come when the library grows past its ten cells.
+     - Routed block, section 8.
+   * - Q5
+     - If MN3 and MN14 share a diffusion, removing MN3 from the layout merges RB into TR, and
+       MN14 (gate CLK) alone then joins RB to QQ, which hold the same value in evaluation.
+       Retention survives the cut and the fault goes uncaught, or it fails LVS in place of the
+       hold row.
+     - high
+     - cut_retention removes MN3, MN4, MN14 and MN15 in both views, so that no device joins SB or
+       RB to the latch, and the patched views pass lvs.
+     - Not landed. The four-device cut_retention patch and its lvs run need the flop's layout.
+       Row ``review:Q5``.

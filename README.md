@@ -32,20 +32,29 @@ The IMD flip-flop slidx_ntv__dfxbp_1 has a schematic, proven at tt, ss, ff, sf a
 dfxbp_2, xor2_2, xnor2_2, xor3_2, eq2_1 and eq2_2 are not designed yet. Each missing cell stands
 as a row in `signoff/pending`.
 
+The three drawn cells are shown to route in a block beside kit cells. A registered (39,32) SECDED
+encoder and syndrome check of 156 library gates and 85 sky130_fd_sc_hd__dfxtp_1 registers is placed
+and routed by OpenROAD-flow-scripts and passes `signoff`'s routed check (the routed block page,
+`doc/block.rst`). The block proves placement, routing, DRC and LVS, not timing, and its registers
+stay kit registers until the flop is drawn and characterised.
+
 ## 2. Commands
 
 | command      | does                                                                 |
 |--------------|----------------------------------------------------------------------|
 | `make`       | builds every view from source under `build/` (layout, GDS, LEF, extracted netlists, Liberty, Verilog) |
-| `make check` | runs the characterisation, the tests, the document build, the device study, the vector check, the lvtn.9 check, the pin-access run, the flop's schematic proof and `signoff run signoff/ntv.toml`, and prints the minutes of each step |
+| `make check` | runs the characterisation, the routed block, the tests, the document build, the device study, the vector check, the lvtn.9 check, the pin-access run, the flop's schematic proof and `signoff run signoff/ntv.toml`, and prints the minutes of each step |
 | `make pin_access` | places every cell in N and FS beside the seven kit neighbours and runs OpenROAD's pin access on every signal pin |
 | `make char`  | characterises the drawn cells at tt, ss and ff into `build/lib/`    |
+| `make block` | places and routes the SECDED block with OpenROAD-flow-scripts in `build/block/` and writes its figures to `build/block/summary.txt` |
 | `make flop`  | runs the flop's schematic proof at five corners and its hold bench under `signoff sim --schematic` |
 | `make views` | copies the built LEF, Verilog and Liberty into `lef/`, `verilog/` and `lib/` |
 
 A cell is added as one folder under `cells/` and one line of `signoff/ntv.toml`; the Makefile
 builds every folder that holds a layout script. `make check` is the test command, and `.ci/run`
-calls it. It needs `PDK_ROOT` pointing at a folder that holds sky130A (the default is /opt/pdk).
+calls it. It needs `PDK_ROOT` pointing at a folder that holds sky130A (the default is /opt/pdk),
+and `make block` needs `FLOW_HOME` pointing at the flow folder of OpenROAD-flow-scripts (the
+default is /opt/orfs/flow).
 
 ## 3. Sign-off
 
@@ -53,14 +62,17 @@ Sign-off is the command `signoff`, installed on the machine (read `signoff help`
 needs it, configures it in `signoff/ntv.toml`, and includes the locked specification
 `signoff/ntv.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. Until the flop has a
 layout, `signoff/ntv_flop.toml` adds it to that configuration with its hold bench, so that
-`signoff sim` can hold its schematic to the specification's row noise_hold. Every item that is
-not met stands in `signoff/pending`, which CI prints on every run.
+`signoff sim` can hold its schematic to the specification's row noise_hold. The routed check reads
+the final database and GDS that `make block` writes under `build/block/`, so `make signoff` builds
+the block first. Every item that is not met stands in `signoff/pending`, which CI prints on every
+run.
 
 ## 4. Tools
 
-The tools come with the machine image: Magic, ngspice, KLayout, Netgen, OpenROAD, `signoff` and the
-sky130A kit. `.ci/run` installs Debian's tcl, tcllib, make, rsync, git and python3-docutils. No package that the
-requirements name has been replaced by another.
+The tools come with the machine image: Magic, ngspice, KLayout, Netgen, OpenROAD,
+OpenROAD-flow-scripts, Icarus Verilog, `signoff` and the sky130A kit. `.ci/run` installs Debian's
+tcl, tcllib, make, rsync, git and python3-docutils. No package that the requirements name has been
+replaced by another.
 
 ## 5. Layout
 
@@ -79,6 +91,7 @@ requirements name has been replaced by another.
 | `checks/vectors/`           | function check at tt, ss, ff, sf and fs    |
 | `checks/lvtn_hvtp/`         | lvtn.9 check on abutment arrays             |
 | `checks/pin_access/`        | OpenROAD pin-access run                     |
+| `block/`                    | SECDED block: netlist generator, flow settings, dont_touch scripts, summary and testbench |
 | `char/`                     | characteriser, Liberty writer               |
 | `lef/`, `verilog/`, `lib/`  | committed views, generated                  |
 | `doc/`                      | datasheet notes, review results and budgets |
