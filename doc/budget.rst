@@ -19,7 +19,7 @@ extract      ``signoff extract`` for each cell                   0.1           1
 char         probes and tables of xor2_1, xnor2_1 and xor3_1     14.9          15 min
              at tt, ss and ff, Liberty of each corner
 verilog      Verilog models with specify blocks                  0.0           (none)
-block        OpenROAD-flow-scripts on the SECDED block, its                    5 min
+block        OpenROAD-flow-scripts on the SECDED block, its      4.5           5 min
              dump and summary
 test         tcltest files under ``tests/``, 342 cases           1.7           3 min
 docs         every document under ``doc/`` through docutils      0.1           (none)
@@ -33,8 +33,11 @@ flop         flop schematic proof at five corners and the hold   2.6           (
 signoff      ``signoff run signoff/ntv.toml``, whole             0.6           25 min
 ===========  ==================================================  ============  ===============
 
-The block was not part of that run. ``make block`` alone took 2.0 minutes on 8 cores
-(2026-12-20), and its minutes on 2 cores are not measured yet (section 3).
+The block was not part of that run. ``make block`` alone took 4.5 minutes (267 s) in a fresh clone
+of main (commit a1233e6) under ``taskset -c 0,1``, with ``nproc`` giving 2 and the typical Liberty
+copied from ``lib/`` so that the characterisation was not rerun (2026-12-20). Other jobs ran on the
+remaining six cores at the time. The detailed route took 208 s of it. On all 8 cores the same
+target took 2.0 minutes.
 
 The whole of ``make check`` took 20.6 minutes on 2 cores, and every target with a budget is inside
 it. The characterisation was 0.1 minute inside its budget. Its three tables decks of xor3_1 took
@@ -55,9 +58,3 @@ OpenMP thread. Without it ngspice starts two threads, and two runs sharing two c
 against each other. Two copies of the flop's capture deck at tt, run side by side under
 ``taskset -c 6,7`` on 2026-12-20, took 5.5 minutes with the default threads and 7 s with one
 thread each.
-
-3. Not measured yet
-===================
-
-The minutes of ``make block`` on 2 cores (budget 5 minutes) are not measured yet. The target stands
-as ``study:budget:block`` in ``signoff/pending`` until they are.
