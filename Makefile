@@ -17,7 +17,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/slidx_ntv__%.lib)
 
-.PHONY: all layout extract verilog views device vectors lvtn_hvtp pin_access flop block test docs signoff check clean
+.PHONY: all layout extract verilog views device vectors lvtn_hvtp pin_access flop dip block test docs signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -95,6 +95,10 @@ pin_access: layout
 flop:
 	tclsh studies/flop/proof.tcl
 	signoff sim signoff/ntv_flop.toml imd_hold --schematic
+
+# Deepest CLK dip held by both cores on the schematic; not part of make check
+dip:
+	tclsh studies/flop/dip.tcl
 
 test:
 	tclsh tests/all.tcl

@@ -4,8 +4,8 @@
 
 namespace eval char {
     # Probe slew of a flop against that of a gate, because CLK to Q is about
-    # ten gate delays at every corner
-    variable sequential_scale 10
+    # eight gate delays at every corner
+    variable sequential_scale 8
 }
 
 # ----------------------------------------------------------------------------

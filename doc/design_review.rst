@@ -270,8 +270,11 @@ severity, the fix and the test or run that covers it.
      - The hold argument is rewritten around CLK-gated retention. The deepest dip held is
        measured on the extracted netlist for both cores and given beside noise_hold, and the
        finger count is chosen on the extracted netlist.
-     - Not landed. The dip search and the finger count on the extracted netlist come with the
-       flop's layout. Row ``review:Q1``.
+     - ``make dip`` (``studies/flop/dip.tcl``) with ``tests/dip.test``: on the schematics the
+       stacked core with two fingers holds a dip of exactly 0.20 V at tt, ss and ff and the
+       eight-finger core 0.210 to 0.220 V (IMD flip-flop reading, section 4.1). One finger flips
+       at all three corners. The run on the extracted netlist and the finger count confirmed on it
+       wait for the flop's layout. Row ``review:Q1``.
    * - Q2
      - The plan blamed the eight fingers for the failed flop layout, but the layout study routed
        the finger block alone without a short and found the failure in the latch. Six fingers
@@ -279,8 +282,9 @@ severity, the fix and the test or run that covers it.
      - medium
      - The stacking is claimed for area only, and the latch is drawn in the kit's flop style
        (split gates, free li1), where the studies failed.
-     - Not landed, because the flop is not drawn. Its drawn checks and pin-access run come with
-       the layout. Row ``review:Q2``.
+     - Not landed, because the flop is not drawn. A third layout study counted six or more signal
+       nets across one cut of every column order tried, against six routing paths in the
+       template's rows (IMD flip-flop reading, section 7.3). Row ``review:Q2``.
    * - Q3
      - Once the IMD flop replaces the kit registers, every clock sink and every register net
        touches a library cell. Marking every library net dont_touch then leaves clock-tree
@@ -308,5 +312,7 @@ severity, the fix and the test or run that covers it.
      - high
      - cut_retention removes MN3, MN4, MN14 and MN15 in both views, so that no device joins SB or
        RB to the latch, and the patched views pass lvs.
-     - Not landed. The four-device cut_retention patch and its lvs run need the flop's layout.
-       Row ``review:Q5``.
+     - ``tests/faults/cut_retention.patch`` removes MN3, MN4, MN14 and MN15 from the schematic, and
+       ``make flop`` shows the cut copy capturing and failing the hold test at tt, ss and ff. Its
+       layout part and the lvs run of the patched copy need the flop's layout. Row
+       ``review:Q5``.

@@ -49,20 +49,35 @@ of the cell template ends 0.205 um below the hvtp band (finding H1 of the design
      - VPWR, VGND
      - data inverter
      - "D (DB) will discharge SB (RB)". The library cell makes DB itself.
+   * - MP12
+     - 0.42/0.15
+     - PS
+     - CLK
+     - VPWR
+     - precharge, stacked
+     - "When CLK is low, SB/RB are precharged to high"; the abstract "suppresses the idle leakage by
+       stacked transistors". The stack weakens the precharge under a CLK dip (section 3).
    * - MP5
      - 0.42/0.15
      - SB
      - CLK
+     - PS
+     - precharge, stacked
+     - as MP12
+   * - MP13
+     - 0.42/0.15
+     - PR
+     - CLK
      - VPWR
-     - precharge
-     - "When CLK is low, SB/RB are precharged to high"
+     - precharge, stacked
+     - as MP12
    * - MP6
      - 0.42/0.15
      - RB
      - CLK
-     - VPWR
-     - precharge
-     - as MP5
+     - PR
+     - precharge, stacked
+     - as MP12
    * - MN8
      -
      - SB
@@ -179,7 +194,7 @@ of the cell template ends 0.205 um below the hvtp band (finding H1 of the design
      - retention
      - "IMD-FF connects SB (RB) with data latch output QB (QQ) through MN4 (MN3 and MN5)"
    * - MN14
-     - 0.42/0.35, m = 8
+     - 0.42/0.35, m = 2
      - TR
      - CLK
      - QQ
@@ -193,7 +208,7 @@ of the cell template ends 0.205 um below the hvtp band (finding H1 of the design
      - retention
      - as MN3
    * - MN15
-     - 0.42/0.35, m = 8
+     - 0.42/0.35, m = 2
      - TS
      - CLK
      - QB
@@ -214,10 +229,12 @@ of the cell template ends 0.205 um below the hvtp band (finding H1 of the design
      - output
      - as MP10, MN17
 
-The core (everything but the data inverter and the output inverters) has 23 devices against the
-paper's 22: 16 of the paper's named devices, the two precharge devices, the two SB and RB inverter
-PMOS, the clocked foot MN13, and MN14 and MN15. With the data inverter and the output inverters the
-cell has 29 devices, or 43 gates with the eight fingers of MN14 and MN15.
+The core (everything but the data inverter and the output inverters) has 25 devices against the
+paper's 22: 16 of the paper's named devices, the four precharge devices (two in series for each of
+SB and RB), the two SB and RB inverter PMOS, the clocked foot MN13, and MN14 and MN15. With the data
+inverter and the output inverters the cell has 31 devices, or 33 gates with the two fingers of MN14
+and MN15. Its total gate width is 15.93 um, against 20.13 um for the earlier core with single
+precharge devices and eight fingers (section 3), 21 % less.
 
 The statements of the plan hold for this reading. During evaluation RB, QQ and S share one value,
 and SB, QB and R the other. The latch has no DC path in any state (section 5), and every charge
@@ -232,7 +249,9 @@ precharge device must overpower the retention path when CLK falls. In the second
 by CLK (MN14, MN15) sits in series with each, so the retention path opens before the precharge
 starts. Both were simulated with the hold bench of section 4, which first proves capture. The
 unclocked reading (``studies/flop/unclocked.spice``) keeps the 0.84/0.15 um PMOS of the earlier
-schematic, precharge devices included. The table gives the result of ``tclsh
+schematic, precharge devices included. The clocked reading is the core as first chosen, with a
+single precharge device on each of SB and RB and eight fingers of MN14 and MN15, kept as
+``studies/flop/eight_finger.spice``. The table gives the result of ``tclsh
 studies/flop/readings.tcl`` (2026-12-20, schematics).
 
 ==========  ============  =======  ======  =============  ===========
@@ -259,14 +278,37 @@ precharge devices of 0.84/0.15 um, a single MN14 and MN15 of 0.42/0.35 let the p
 during the dip at tt, ss and ff, one device 3.36 um wide still failed at ff, and eight fingers of
 0.42/0.35 (which keep the narrow-width drive of each finger) passed at tt, ff and sf but failed at
 ss. With the precharge devices narrowed to 0.42/0.15 um, eight and six fingers passed at tt, ss, ff
-and sf, and four failed at ss. The cell has eight. These sizing runs were made on the earlier
+and sf, and four failed at ss. The core took eight. These sizing runs were made on the earlier
 schematic, whose other PMOS were 0.84/0.15 um, with ``benches/imd/imd_hold.tcl`` on edited copies
-that are not kept. They were not repeated with the 0.65 um PMOS, but the eight fingers pass the hold
-test of section 4 at tt, ss, ff and sf.
+that are not kept. They were not repeated with the 0.65 um PMOS, but the eight-finger core passes
+the hold test at tt, ss, ff and sf (table above).
 
-At fs neither reading passes the hold test. There a pfet_01v8 is about 20 times stronger than an
-nfet_01v8_lvt, and a 0.20 V dip leaves CLK at 0.16 V, so the precharge devices lift SB or RB and the
-flop takes the changed D. The hold row of the specification binds at tt, ss and ff, and the fs
+Each precharge device was then made two pfet_01v8 0.42/0.15 in series, both gated by CLK (MP12 with
+MP5, MP13 with MP6). The stack is weaker than one device at the middle gate voltage of a dip, so
+fewer retention fingers hold against it. The fingers were chosen again with ``tclsh
+benches/imd/imd_hold.tcl -corner`` on copies of the stacked schematic that differ only in the count
+(2026-12-20, copies not kept). The table gives the result.
+
+=======  ============  =============  ======  ===========
+fingers  corner        CLK to Q (ns)  upsets  SB/RB drift
+=======  ============  =============  ======  ===========
+1        tt_025C_0v40  788.8          2       100.0 %
+1        ss_000C_0v36  15283          2       100.0 %
+1        ff_100C_0v44  42.07          2       100.0 %
+2        tt_025C_0v40  817.8          0       0.009 %
+2        ss_000C_0v36  15836          0       0.008 %
+2        ff_100C_0v44  43.95          0       0.317 %
+=======  ============  =============  ======  ===========
+
+One finger flips at every corner and two hold, so the cell has two. Two changes with less gate
+width were tried the same way at tt, ss and ff, both with the stacked precharge and one finger:
+MN14 and MN15 at 0.42/0.50, and MN3, MN4, MN14 and MN15 all at 0.42/0.50. Both flipped at all three
+corners. A third precharge device in each stack with one finger has the same total gate width as
+two fingers, so it was not tried.
+
+At fs neither reading passes the hold test, nor does the stacked core (section 4). There a
+pfet_01v8 is about 20 times stronger than an nfet_01v8_lvt, and a 0.20 V dip leaves CLK at 0.16 V,
+so the precharge devices lift SB or RB and the flop takes the changed D. The hold row of the specification binds at tt, ss and ff, and the fs
 result stands in ``signoff/pending`` as ``miss:proof:hold/fs_000C_0v36``.
 
 4. Hold test
@@ -284,38 +326,76 @@ of a CLK-to-Q delay in the hold run and 1/5000 of a clock phase in the capture r
 
 The bench runs as the ``[[bench]]`` imd_hold of ``signoff/ntv_flop.toml`` under ``signoff sim
 --schematic`` at tt, ss and ff until the layout exists, and on its own with ``-corner`` for the
-studies. The planted fault ``tests/faults/cut_retention.patch`` removes MN3 and MN4. The table
-gives both copies from ``tclsh studies/flop/proof.tcl`` (2026-12-20). The drift is the worst
-distance of SB or RB from its level at the falling edge.
+studies. The planted fault ``tests/faults/cut_retention.patch`` removes the whole retention path
+(MN3, MN4, MN14 and MN15), so that no device joins SB or RB to the latch. The table gives both
+copies from ``tclsh studies/flop/proof.tcl -jobs 4`` (2026-12-20). The drift is the worst distance
+of SB or RB from its level at the falling edge.
 
 ============  ===========  ===========  ============  ======  =========  ===========
 corner        CLK to Q     CLK to Q     intact drift  upsets  cut copy   cut drift
               rise (ns)    fall (ns)                          upsets
 ============  ===========  ===========  ============  ======  =========  ===========
-tt_025C_0v40  1047         1130         0.011 %       0       2          100 %
-ss_000C_0v36  19784        20726        0.012 %       0       2          100 %
-ff_100C_0v44  58.7         54.4         0.383 %       0       2          100 %
-sf_000C_0v36  17432        14422        0.074 %       0       2          100 %
-fs_000C_0v36  30723        29837        99.999 %      2       2 (no      -
-                                                              capture)
+tt_025C_0v40  817.8        784.9        0.009 %       0       2          100.0 %
+ss_000C_0v36  15836        15068        0.008 %       0       2          100.0 %
+ff_100C_0v44  44.0         40.2         0.317 %       0       2          100.0 %
+sf_000C_0v36  15075        10353        0.061 %       0       2          20.0 %
+fs_000C_0v36  27573        24124        100.000 %     2       2          100.0 %
 ============  ===========  ===========  ============  ======  =========  ===========
 
-The intact flop keeps the discharged node within 2 mV of ground (0.383 % of 0.44 V at ff) through
-the dip, 26 times inside the 10 % limit. The cut copy captures both values at tt, ss, ff and sf,
-and in every case the dip precharges the floating node fully, so the flop takes the changed D. At
-fs the cut copy does not capture within the 200 us phase.
+The intact flop keeps the discharged node within 1.4 mV of ground (0.317 % of 0.44 V at ff) through
+the dip, about 30 times inside the 10 % limit. The cut copy captures both values at all five
+corners. At tt, ss, ff and fs the dip precharges its floating node fully, so the flop takes the
+changed D. At sf the floating node rises to 72 mV (20 % of VDD) without Q crossing VDD/2, which
+still upsets both cases by the 10 % rule. At fs the intact flop also flips in both cases, the
+listed miss ``miss:proof:hold/fs_000C_0v36`` (section 3).
 
-The table gives the result of ``signoff sim signoff/ntv_flop.toml imd_hold --schematic``
+The table gives the result of ``signoff sim signoff/ntv_flop.toml imd_hold --schematic -j 3``
 (2026-12-20), which meets the noise_hold row at the three corners. Its CLK to Q is the larger of
 the rise and fall delays.
 
 ============  =============  ======  ===========
 corner        CLK to Q (ns)  upsets  drift
 ============  =============  ======  ===========
-tt_025C_0v40  1130.2         0       0.011 %
-ss_000C_0v36  20726          0       0.012 %
-ff_100C_0v44  58.7           0       0.383 %
+tt_025C_0v40  817.8          0       0.009 %
+ss_000C_0v36  15836          0       0.008 %
+ff_100C_0v44  43.95          0       0.317 %
 ============  =============  ======  ===========
+
+4.1 Deepest dip held
+--------------------
+
+The row fixes the dip at 0.20 V below VDD. ``studies/flop/dip.tcl`` finds the deepest dip that the
+flop holds by bisection on the depth, from 0.10 V to 0.30 V below VDD in steps of 5 mV. Each step
+is one hold run of the bench above, with both evaluation-phase cases, a dip of 100 CLK-to-Q delays
+and the delay of one capture run per core and corner, and it holds when neither case is upset. The
+deep end lies past VDD/2 at every corner, because at ss the row's own dip already leaves CLK at
+0.16 V, below VDD/2. A flop that upsets at the shallow end, or holds at the deep end, has no answer
+in range and is printed as such, never as a depth. A search takes the two ends and at most six
+halvings.
+
+The table gives the result of ``tclsh studies/flop/dip.tcl -jobs 4`` (2026-12-20, schematics) for
+the earlier core (``studies/flop/eight_finger.spice``) and the cell. The first upset is one step
+deeper than the deepest dip held.
+
+=============  ============  =============  =============  ===========  =============
+core           corner        CLK to Q (ns)  deepest held   CLK there    first upset
+                                            (V below VDD)  (V)          (V below VDD)
+=============  ============  =============  =============  ===========  =============
+eight fingers  tt_025C_0v40  1130.2         0.215          0.185        0.220
+eight fingers  ss_000C_0v36  20726          0.210          0.150        0.215
+eight fingers  ff_100C_0v44  58.7           0.220          0.220        0.225
+stacked, two   tt_025C_0v40  817.8          0.200          0.200        0.205
+stacked, two   ss_000C_0v36  15836          0.200          0.160        0.205
+stacked, two   ff_100C_0v44  43.95          0.200          0.240        0.205
+=============  ============  =============  =============  ===========  =============
+
+The cell meets the row with less than 5 mV of dip to spare at all three corners, where the
+eight-finger core had 10 to 20 mV. Every run either held with SB and RB within 0.4 % of VDD of their
+levels or flipped both cases fully (drift above 99.99 %), so the answer rests on the flip and not on
+the 10 % limit. The first upset of the cell at tt was rerun at a quarter of the step
+(``tests/dip.test``) and flipped again. Three fingers, searched the same way on an edited copy that
+is not kept, held 0.210 V at tt, 0.205 V at ss and 0.215 V at ff. The finger count is still to be
+confirmed on the extracted netlist, which waits for the layout.
 
 5. Schematic proof
 ==================
@@ -350,51 +430,53 @@ phase where CLK started high). With CLK high during the ramp, the evaluation sta
 so the flop comes up holding D, with SB or RB low and the other high. SB = RB = 0 does not occur,
 because neither node has a path to ground until the other has risen. With CLK low, SB and RB come
 up precharged, and Q takes either value until the first rising edge captures D. In every case the
-first rising edge clears the state. The table gives the figures of ``tclsh studies/flop/proof.tcl``
-(2026-12-20), where IDD is the average supply current over the second base phase.
+first rising edge clears the state. The table gives the figures of ``tclsh studies/flop/proof.tcl
+-jobs 4`` (2026-12-20), where IDD is the average supply current over the second base phase.
 
 ============  =========  ======  ======  ======  ======  ======  =========
 corner        CLK, D     SB      RB      S       R       Q       IDD
                          (mV)    (mV)    (mV)    (mV)    (mV)    (pA)
 ============  =========  ======  ======  ======  ======  ======  =========
-tt_025C_0v40  high, 0    400.0   0.0     0.0     400.0   0.0     388.3
-tt_025C_0v40  high, 1    0.0     400.0   400.0   0.0     400.0   388.3
-tt_025C_0v40  low, 0     399.9   400.0   0.0     0.0     400.0   32.1
-tt_025C_0v40  low, 1     400.0   399.9   0.0     0.0     0.0     37.9
-ss_000C_0v36  high, 0    360.0   0.0     0.0     360.0   0.0     18.2
-ss_000C_0v36  high, 1    0.0     360.0   360.0   0.0     360.0   18.1
+tt_025C_0v40  high, 0    400.0   0.0     0.0     400.0   0.0     376.5
+tt_025C_0v40  high, 1    0.0     400.0   400.0   0.0     400.0   376.7
+tt_025C_0v40  low, 0     399.9   400.0   0.0     0.0     400.0   31.2
+tt_025C_0v40  low, 1     400.0   399.9   0.0     0.0     0.0     37.0
+ss_000C_0v36  high, 0    360.0   0.0     0.0     360.0   0.0     18.7
+ss_000C_0v36  high, 1    0.0     360.0   360.0   0.0     360.0   18.6
 ss_000C_0v36  low, 0     360.0   359.9   0.0     0.0     360.0   0.7
-ss_000C_0v36  low, 1     359.9   360.0   0.0     0.0     0.0     0.8
-ff_100C_0v44  high, 0    440.0   0.9     0.8     440.0   0.4     10590
-ff_100C_0v44  high, 1    0.9     440.0   440.0   0.8     440.0   13534
-ff_100C_0v44  low, 0     439.3   440.0   0.4     1.3     440.0   15050
-ff_100C_0v44  low, 1     440.0   439.3   1.3     0.4     0.4     17997
-sf_000C_0v36  high, 0    359.8   0.0     0.0     359.9   0.0     1.1
-sf_000C_0v36  high, 1    0.0     359.8   359.9   0.0     359.9   0.9
-sf_000C_0v36  low, 0     359.3   359.5   0.0     0.0     0.0     1.7
-sf_000C_0v36  low, 1     359.5   359.3   0.0     0.0     359.9   1.5
-fs_000C_0v36  high, 0    360.0   3.7     2.6     360.0   1.2     59.2
-fs_000C_0v36  high, 1    3.7     360.0   360.0   2.6     360.0   73.3
-fs_000C_0v36  low, 0     359.9   360.0   1.2     3.6     360.0   70.6
-fs_000C_0v36  low, 1     360.0   359.9   3.6     1.2     1.2     84.7
+ss_000C_0v36  low, 1     359.9   360.0   0.0     0.0     0.0     0.7
+ff_100C_0v44  high, 0    440.0   0.7     0.7     440.0   0.4     9730
+ff_100C_0v44  high, 1    0.7     440.0   440.0   0.7     440.0   12675
+ff_100C_0v44  low, 0     438.6   440.0   0.5     1.3     440.0   15008
+ff_100C_0v44  low, 1     440.0   438.6   1.3     0.5     0.4     17956
+sf_000C_0v36  high, 0    359.9   0.0     0.0     359.9   0.0     1.0
+sf_000C_0v36  high, 1    0.0     359.9   359.9   0.0     359.9   0.8
+sf_000C_0v36  low, 0     359.6   358.2   0.0     0.0     359.9   1.5
+sf_000C_0v36  low, 1     358.2   359.6   0.0     0.0     0.0     1.3
+fs_000C_0v36  high, 0    360.0   2.5     2.2     360.0   1.2     49.9
+fs_000C_0v36  high, 1    2.5     360.0   360.0   2.2     360.0   64.0
+fs_000C_0v36  low, 0     359.9   360.0   1.2     3.6     360.0   70.5
+fs_000C_0v36  low, 1     360.0   359.9   3.6     1.2     1.2     84.6
 ============  =========  ======  ======  ======  ======  ======  =========
 
 With CLK high the precharge devices are off, and the node that comes up high (SB or RB) rises
-slowly. It reaches 90 % of VDD 13.6 us after the ramp starts at tt and 351 us at ss, inside the
+slowly. It reaches 90 % of VDD 13.2 us after the ramp starts at tt and 368 us at ss, inside the
 averaging window, so the IDD of the CLK-high cases at these two corners includes the end of that
-rise. At the time the state is read the current is leakage only (28 pA and 38 pA at tt, 0.6 pA at
-ss). These figures were measured on the power-up deck of the same run with added probes.
+rise. At the time the state is read the current is of the size of the leakage (20 pA and 17 pA at
+tt, 1.1 pA and 0.7 pA at ss, for D = 0 and 1). These figures were measured on the power-up deck of
+the proof with added probes (2026-12-20).
 
 The supply current is that of the schematic, whose devices carry no junction areas, so it
 overstates leakage (device study section 1). The static current with CLK running (item static of
-section 5) is of the same size as the leakage: 58 pA at tt, 1.8 pA at ss, 18 nA at ff, 2.4 pA at sf
+section 5) is of the same size as the leakage: 58 pA at tt, 1.7 pA at ss, 18 nA at ff, 2.3 pA at sf
 and 85 pA at fs.
 
 7. Layout status
 ================
 
-The flop is not drawn yet. This section records the two layout studies of 2026-12-20, so the next
-attempt starts from them. Neither study left code in the repository.
+The flop is not drawn yet. This section records the three layout studies of 2026-12-20, so the next
+attempt starts from them. The first two were made on the eight-finger core and the third on the
+stacked core of section 3. None of them left code in the repository.
 
 The template holds what the flop needs beyond the combinational cells: a column with an nfet and no
 pfet (the retention fingers, MN3 to MN8, MN13), a column with a pfet and no nfet, and pfet runs
@@ -490,3 +572,53 @@ to 120 sites, 6.0 to 6.3 times sky130_fd_sc_hd__dfxbp_1) and its best search lef
 inside the latch, which a rip-up of one to five nets at a time did not remove. The size alone
 argues for split nfet and pfet gates with offset pads, as the kit's flops use, before the next
 attempt draws any of this.
+
+7.3 Third study: tracks against the nets that cross a cut
+---------------------------------------------------------
+
+The stacked core needs 20 nfet gates (MN14 and MN15 at two fingers each) and 13 pfets. With each
+pfet placed over an nfet of the same gate net, so that no column holds two gate nets, two orders of
+the columns were drawn with ``tcl/template.tcl`` without their wiring. Their devices, contacts and
+diffusion breaks need 38 and 39 sites (17.5 and 17.9 um, 47.6 and 48.8 um2), and Magic's full rules
+found nothing in them beyond nwell.4, LU.2 and LU.3, which every cell shows before a tap. The area
+aim is therefore within reach of the devices. The wiring is what does not fit.
+
+The template leaves the wiring few horizontal paths. li1 is 0.17 um wide with 0.17 um spaces, so
+between the li1 of the nfet contacts (top at 0.595 um) and that of the pfet contacts on the 1.87 um
+lane (bottom at 1.785 um) there is room for exactly three lanes, at 0.85, 1.19 and 1.53 um, and the
+gate pads take the 1.19 um lane at every column that has one. The 0.85 um lane is free only when the
+pads are raised 0.03 um (cut from 1.105 to 1.275 um). Above the pfet contacts one lane remains at
+2.21 um, which every VPWR contact crosses on its way to the rail. A column where no net turns thus
+offers three li1 lanes and the three met1 tracks, six paths in all, and every riser through the row
+gap closes the li1 lanes that it crosses at its x.
+
+The latch devices (MN1, MN2, MN5, MN6 and MP1 to MP4) connect to QQ, QB, S, R, SB and RB, and each
+of these six nets also reaches the retention, evaluation or inverter devices. A cut between the
+latch and those devices is therefore crossed by all six, and by CLK as well where the two finger
+pairs or MN13 lie on both sides of it. The count was taken for five orders of the columns, by
+listing for every cut between two columns the signal nets with terminals on both sides. The table
+gives the largest count of each order. The count was made with a short script outside the
+repository.
+
+==================================================================  ===========
+order of the columns                                                 most nets
+                                                                     at one cut
+==================================================================  ===========
+retention and evaluation in one diffusion, latch halves at both      9
+ends
+latch, then S inverter and MN4 with MN15, then evaluation; MN14      7
+and MN3 on the far side of the latch
+both finger pairs side by side, latch beside the S inverter          7
+evaluation, QB retention, QQ retention, inverters, then the latch    6
+with its pfets apart from its nfets
+retention and evaluation in one diffusion, then the whole latch      7
+==================================================================  ===========
+
+At six or more nets against six paths, with risers closing li1 lanes wherever a net changes layer,
+no order leaves the margin that routing needs, so no wiring was drawn. The choice of a remedy is
+left to a review of the plan. It can give the flop more inner met1 tracks (each adds one path at every
+column, at the cost of access positions for the router), a taller gap between the device rows (the
+bottom keep-out of the library plan, "slidx_ntv: near-threshold cells for sky130_fd_sc_hd rows",
+section 5, sets the nfet row at 0.37 um, against the kit's 0.235 um),
+or a cell two rows high.
+

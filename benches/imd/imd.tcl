@@ -219,9 +219,14 @@ proc imd::capture {setup folder phase {step_scale 1.0}} {
 # ----------------------------------------------------------------------------
 
 # Times of one hold run, from the phase and one CLK-to-Q delay. The dip is a
-# pulse of width delays x delay at half amplitude with edges of 10 % of it.
-proc imd::hold_timeline {phase delay {dip_on 1}} {
+# pulse of width delays x delay at half amplitude with edges of 10 % of it,
+# depth volts deep (the row's 0.20 V unless given).
+proc imd::hold_timeline {phase delay {dip_on 1} {depth ""}} {
     variable delays
+    variable dip
+    if {$depth eq ""} {
+        set depth $dip
+    }
     set edge  [expr {min($delay, $phase) / 10.0}]
     set rise  [expr {3 * $phase}]
     set width [expr {$delays * $delay}]
@@ -231,12 +236,11 @@ proc imd::hold_timeline {phase delay {dip_on 1}} {
     set fall  [expr {$start + $width + $ramp + 10 * $delay}]
     return [dict create edge $edge rise $rise data $data start $start ramp $ramp \
         width $width fall $fall next [expr {$fall + $phase}] \
-        settle [expr {$rise + 3 * $delay}] dip_on $dip_on \
+        settle [expr {$rise + 3 * $delay}] dip_on $dip_on depth $depth \
         step [expr {$delay / 100.0}]]
 }
 
 proc imd::hold_clock {vdd phase timeline} {
-    variable dip
     set edge [dict get $timeline edge]
     set points [list 0 0 $phase 0 [expr {$phase + $edge}] $vdd \
         [expr {2 * $phase}] $vdd [expr {2 * $phase + $edge}] 0]
@@ -246,7 +250,7 @@ proc imd::hold_clock {vdd phase timeline} {
         set start [dict get $timeline start]
         set ramp  [dict get $timeline ramp]
         set width [dict get $timeline width]
-        set low   [expr {$vdd - $dip}]
+        set low   [expr {$vdd - [dict get $timeline depth]}]
         lappend points $start $vdd [expr {$start + $ramp}] $low \
             [expr {$start + $width}] $low [expr {$start + $width + $ramp}] $vdd
     }
@@ -259,10 +263,10 @@ proc imd::hold_clock {vdd phase timeline} {
 
 # Flop a captures 0 then 1, and its D falls after the hold time; flop b the
 # reverse.
-proc imd::hold_deck {setup phase delay {dip_on 1} {step ""}} {
+proc imd::hold_deck {setup phase delay {dip_on 1} {step ""} {depth ""}} {
     set vdd [dict get $setup vdd]
     set half [expr {$vdd / 2.0}]
-    set timeline [hold_timeline $phase $delay $dip_on]
+    set timeline [hold_timeline $phase $delay $dip_on $depth]
     if {$step eq ""} {
         set step [dict get $timeline step]
     }

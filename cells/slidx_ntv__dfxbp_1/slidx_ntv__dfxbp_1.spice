@@ -10,9 +10,11 @@
 xmp9 DB D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xmn16 DB D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
-* precharge of SB and RB
-xmp5 SB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmp6 RB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* precharge of SB and RB, two series pfets each
+xmp12 PS CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmp5 SB CLK PS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmp13 PR CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmp6 RB CLK PR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * evaluation, cross-coupled over a clocked foot
 xmn8 SB D ES VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
@@ -43,12 +45,13 @@ xmn6 QB S R VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
 * retention of RB and SB while CLK is high
 * MN14 and MN15 cut the path when CLK falls, so the precharge never fights it.
-* They are eight fingers each because a CLK that dips to VDD - 0.20 V must
-* still hold SB or RB low against the precharge device at ss and ff.
+* They are two fingers each because a CLK that dips to VDD - 0.20 V must still
+* hold SB or RB low against the stacked precharge devices; one finger fails
+* at tt, ss and ff.
 xmn3 RB R TR VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-xmn14 TR CLK QQ VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=8
+xmn14 TR CLK QQ VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2
 xmn4 SB S TS VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-xmn15 TS CLK QB VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=8
+xmn15 TS CLK QB VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2
 
 * output inverters
 xmp10 Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15

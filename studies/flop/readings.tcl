@@ -9,7 +9,7 @@ namespace eval readings {
     variable root   [file dirname [file dirname $here]]
     variable script [file join $here readings.tcl]
     variable netlists [dict create \
-        clocked   [file join $root cells slidx_ntv__dfxbp_1 slidx_ntv__dfxbp_1.spice] \
+        clocked   [file join $here eight_finger.spice] \
         unclocked [file join $here unclocked.spice]]
 }
 

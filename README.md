@@ -28,7 +28,11 @@ characterised on the netlists that `signoff extract` writes, and Verilog models 
 typical corner's tables (`doc/characterisation.rst`).
 
 The IMD flip-flop slidx_ntv__dfxbp_1 has a schematic, proven at tt, ss, ff, sf and fs
-(`doc/imd_flop.rst`); it is not drawn yet (section 7 of that page gives the two layout studies).
+(`doc/imd_flop.rst`). Each of its precharge devices is two pfets in series, and its retention
+devices MN14 and MN15 are two fingers each, the fewest that meet the hold row on the schematic. It
+is not drawn yet. Section 7 of that page gives the three layout studies; the last finds six or more
+signal nets crossing one cut of every column order tried, against six routing paths in the
+template's rows with three inner met1 tracks.
 dfxbp_2, xor2_2, xnor2_2, xor3_2, eq2_1 and eq2_2 are not designed yet. Each missing cell stands
 as a row in `signoff/pending`.
 
@@ -48,6 +52,7 @@ stay kit registers until the flop is drawn and characterised.
 | `make char`  | characterises the drawn cells at tt, ss and ff into `build/lib/`    |
 | `make block` | places and routes the SECDED block with OpenROAD-flow-scripts in `build/block/` and writes its figures to `build/block/summary.txt` |
 | `make flop`  | runs the flop's schematic proof at five corners and its hold bench under `signoff sim --schematic` |
+| `make dip`   | finds the deepest CLK dip that the flop holds, on the schematics of the stacked core and of the earlier eight-finger core |
 | `make views` | copies the built LEF, Verilog and Liberty into `lef/`, `verilog/` and `lib/` |
 
 A cell is added as one folder under `cells/` and one line of `signoff/ntv.toml`; the Makefile
