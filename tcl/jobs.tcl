@@ -79,3 +79,30 @@ proc jobs::collect {pipe name} {
     incr running -1
     launch
 }
+
+# ----------------------------------------------------------------------------
+# Worker results
+# ----------------------------------------------------------------------------
+
+# Worker side: runs body in the caller and prints its value as the result
+# line, or the error; returns the worker's exit status
+proc jobs::reply {body} {
+    if {[catch {uplevel 1 $body} result]} {
+        puts "error: $result"
+        return 1
+    }
+    puts [list result $result]
+    return 0
+}
+
+# Parent side: the value of the last result line of a worker's output, or ""
+proc jobs::result {output} {
+    set result ""
+    foreach line [split $output \n] {
+        if {[string match "result *" $line]} {
+            set result [lindex $line 1]
+        }
+    }
+    return $result
+}
+

@@ -620,12 +620,7 @@ proc vectors::report {cells corners runs} {
     foreach cell $cells {
         foreach corner $corners {
             lassign [dict get $runs [list $cell $corner]] status output
-            set result ""
-            foreach line [split $output \n] {
-                if {[string match "result *" $line]} {
-                    set result [lindex $line 1]
-                }
-            }
+            set result [jobs::result $output]
             set verdict [expr {$status ? "FAIL" : "pass"}]
             if {$status} {
                 incr failed

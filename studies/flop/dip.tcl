@@ -216,12 +216,7 @@ proc dip::main {arguments} {
 
     # Worker
     if {$worker ne ""} {
-        if {[catch {job $worker $corner $build $scale $at} result]} {
-            puts "error: $result"
-            return 1
-        }
-        puts [list result $result]
-        return 0
+        return [jobs::reply {job $worker $corner $build $scale $at}]
     }
 
     foreach corner $corners {
@@ -248,12 +243,7 @@ proc dip::main {arguments} {
     set results [dict create]
     foreach {name corner} $jobs {
         lassign [dict get $runs $name/$corner] status output
-        set result ""
-        foreach line [split $output \n] {
-            if {[string match "result *" $line]} {
-                set result [lindex $line 1]
-            }
-        }
+        set result [jobs::result $output]
         if {$status || $result eq ""} {
             puts "FAIL $name $corner: [string trim $output]"
             incr failed

@@ -191,12 +191,7 @@ proc proof::main {arguments} {
 
     # Worker
     if {$worker ne ""} {
-        if {[catch {corner $worker $netlist $cut $build} result]} {
-            puts "error: $result"
-            return 1
-        }
-        puts [list result $result]
-        return 0
+        return [jobs::reply {corner $worker $netlist $cut $build}]
     }
 
     # Known corners and the cut copy before any run starts
@@ -227,12 +222,7 @@ proc proof::main {arguments} {
     set results [dict create]
     foreach corner $corners {
         lassign [dict get $runs $corner] status output
-        set result ""
-        foreach line [split $output \n] {
-            if {[string match "result *" $line]} {
-                set result [lindex $line 1]
-            }
-        }
+        set result [jobs::result $output]
         if {$status || $result eq ""} {
             puts "FAIL $corner: [string trim $output]"
             incr failed

@@ -47,12 +47,7 @@ proc readings::main {arguments} {
     set build [file normalize $build]
 
     if {$worker ne ""} {
-        if {[catch {job $worker $corner $build} result]} {
-            puts "error: $result"
-            return 1
-        }
-        puts [list result $result]
-        return 0
+        return [jobs::reply {job $worker $corner $build}]
     }
 
     set corners [dict keys $ngspice::corners]
@@ -70,12 +65,7 @@ proc readings::main {arguments} {
     foreach reading [dict keys $netlists] {
         foreach corner $corners {
             lassign [dict get $runs $reading/$corner] status output
-            set result ""
-            foreach line [split $output \n] {
-                if {[string match "result *" $line]} {
-                    set result [lindex $line 1]
-                }
-            }
+            set result [jobs::result $output]
             if {$status || $result eq ""} {
                 puts "FAIL $reading $corner: [string trim $output]"
                 incr failed
