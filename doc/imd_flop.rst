@@ -304,7 +304,12 @@ One finger flips at every corner and two hold, so the cell has two. Two changes 
 width were tried the same way at tt, ss and ff, both with the stacked precharge and one finger:
 MN14 and MN15 at 0.42/0.50, and MN3, MN4, MN14 and MN15 all at 0.42/0.50. Both flipped at all three
 corners. A third precharge device in each stack with one finger has the same total gate width as
-two fingers, so it was not tried.
+two fingers, so it was not tried. Three shorter single fingers, which have less gate width than two
+fingers of 0.42/0.35, were searched with the dip search of section 4.1 on edited copies that are not
+kept (2026-12-20), made from the cell with its clocked foot split in two (section 7.4): MN14 and
+MN15 at 0.42/0.18 held 0.160 to 0.170 V below VDD at tt, ss and ff, at 0.52/0.22 0.170 to 0.180 V,
+and at 0.52/0.18 0.165 to 0.170 V. All three fall short of the row's 0.20 V, so the cell keeps two
+fingers of 0.42/0.35.
 
 At fs neither reading passes the hold test, nor does the stacked core (section 4). There a
 pfet_01v8 is about 20 times stronger than an nfet_01v8_lvt, and a 0.20 V dip leaves CLK at 0.16 V,
@@ -474,8 +479,8 @@ and 85 pA at fs.
 7. Layout status
 ================
 
-The flop is not drawn yet. This section records the three layout studies of 2026-12-20, so the next
-attempt starts from them. The first two were made on the eight-finger core and the third on the
+The flop is not drawn yet. This section records the four layout studies of 2026-12-20, so the next
+attempt starts from them. The first two were made on the eight-finger core and the last two on the
 stacked core of section 3. None of them left code in the repository.
 
 The template holds what the flop needs beyond the combinational cells: a column with an nfet and no
@@ -621,4 +626,53 @@ column, at the cost of access positions for the router), a taller gap between th
 bottom keep-out of the library plan, "slidx_ntv: near-threshold cells for sky130_fd_sc_hd rows",
 section 5, sets the nfet row at 0.37 um, against the kit's 0.235 um),
 or a cell two rows high.
+
+7.4 Fourth study: a split foot, and the paths into the latch
+------------------------------------------------------------
+
+The fourth study tried two changes of the circuit for the layout's sake and planned the wiring of
+the evaluation path and the retention columns on paper. Nothing of it was drawn in Magic beyond a
+scratch copy of the evaluation path, which is not kept.
+
+The single foot MN13 joins both evaluation branches at FOOT, so the evaluation path needs a wire
+from FOOT to the foot device. A copy of the cell with one foot for each branch (MN11 and MN12 each
+over its own clocked nfet_01v8_lvt 0.42/0.35 to VGND) passed every item of the proof of section 5
+at the five corners, with CLK to Q at tt 859.4 ns against 817.8 ns, and ``make dip`` found the same
+deepest dip, 0.200 V, at tt, ss and ff. The characteriser then failed on it
+(``tclsh tests/char_flop_cases.tcl -jobs 6``, 2026-12-20): at the smallest slews the setup search
+ended at a point where CLK to Q had grown by only 7.1 to 7.8 % and the next step lost the data, at
+tt, ss and ff, so the setup rule of 10 % growth has no answer on that copy, and at ss the search for
+the low pulse width failed at the top of its range. The cell keeps the single foot. On the same copy
+a second RB inverter for MN3 alone passed the proof with a static current of 98.7 pA at fs against
+the item's 99.2 pA, and a second SB inverter for MN4 added to it failed the static item at fs with
+about 110 pA, so extra inverters do not ease the wiring either.
+
+The plan on paper found four limits that the earlier studies did not state.
+
+- A poly contact keeps 0.19 um from ndiff and 0.11 um from psdm (from 1.385 um, section 7.2), so its
+  cut lies between 0.98 and 1.275 um. Poly beyond the row gap can join gates of one net but cannot
+  reach li1, so it is no second routing layer. The kit's poly reaches 2.615 um, so a clock bar above
+  the pfet row ends there and keeps 0.21 um from the pfet gate ends: it fits over the 0.42 um
+  precharge pfets (gate ends at 2.06 um) and over nfet-only columns, not over 0.65 um pfets (gate
+  ends at 2.29 um).
+- With the single foot the evaluation path alone takes all three tracks. DB joins the DB inverter
+  to MN7, RB joins MN11 to RB1 and SB joins MN12 to the SB contact, and the three spans overlap. The
+  li1 lanes above the precharge pfets are cut by their VPWR contact, and the row gap holds the FOOT
+  wire and the clock and gate pads.
+- The retention columns can be ordered so that all six latch nets leave them on one side: MN14 and
+  MN3 with their own RB contact, then MN4 and MN15 with their own SB contact, no pfets above them,
+  the TR link on the 0.51 um track and the TS link on the 0.85 um lane. QB then leaves on the 0.51
+  um track, RB on 0.85 um, SB on 1.19 um, S on the li1 lane at 1.19 um, and R and QQ on li1 lanes
+  at 1.53 and 1.87 um above the pad row.
+- The latch begins with a pfet row, whose contacts' li1 reaches from 1.55 to 1.72 um. R and QQ must
+  therefore go down into the row gap, where S already holds one of its two li1 lanes, or up over the
+  pfet contacts, where the latch's first VPWR contact cuts them. In every order of the latch tried on
+  paper one of the six nets was left without a path.
+
+One option within the plan was not tried. With the contacts on both sides of a gate set 0.425 um
+(nfet) or 0.34 um (pfet) from its centre, a li1 wire 0.17 um wide passes over the gate between them,
+so a net can cross a device row there: from the row gap to the 0.51 um track, or to the lanes above
+the pfets. Each widened contact side costs 0.11 um (nfet) or 0.125 um (pfet). This adds ways into
+the lanes, not lanes: li1 stays one layer, so each crossing of the latch nets still needs a met1
+strap.
 
