@@ -284,7 +284,8 @@ severity, the fix and the test or run that covers it.
        (split gates, free li1), where the studies failed.
      - Not landed, because the flop is not drawn. A third layout study counted six or more signal
        nets across one cut of every column order tried, against six routing paths in the
-       template's rows (IMD flip-flop reading, section 7.3). Row ``review:Q2``.
+       template's rows (IMD flip-flop reading, section 7.3), and a fourth found the evaluation path
+       alone taking the three met1 tracks (section 7.4). Row ``review:Q2``.
    * - Q3
      - Once the IMD flop replaces the kit registers, every clock sink and every register net
        touches a library cell. Marking every library net dont_touch then leaves clock-tree

@@ -639,10 +639,10 @@ from FOOT to the foot device. A copy of the cell with one foot for each branch (
 over its own clocked nfet_01v8_lvt 0.42/0.35 to VGND) passed every item of the proof of section 5
 at the five corners, with CLK to Q at tt 859.4 ns against 817.8 ns, and ``make dip`` found the same
 deepest dip, 0.200 V, at tt, ss and ff. The characteriser then failed on it
-(``tclsh tests/char_flop_cases.tcl -jobs 6``, 2026-12-20): at the smallest slews the setup search
-ended at a point where CLK to Q had grown by only 7.1 to 7.8 % and the next step lost the data, at
-tt, ss and ff, so the setup rule of 10 % growth has no answer on that copy, and at ss the search for
-the low pulse width failed at the top of its range. The cell keeps the single foot. On the same copy
+(``tclsh tests/char_flop_cases.tcl -jobs 6``, 2026-12-20): at tt, ss and ff some setup searches
+for a stored 1 ended at a point where CLK to Q had grown by only 7.1 to 7.8 % and the next step lost
+the data, so the setup rule of 10 % growth has no answer on that copy, and at ss the search for the
+low pulse width failed at the top of its range. The cell keeps the single foot. On the same copy
 a second RB inverter for MN3 alone passed the proof with a static current of 98.7 pA at fs against
 the item's 99.2 pA, and a second SB inverter for MN4 added to it failed the static item at fs with
 about 110 pA, so extra inverters do not ease the wiring either.
@@ -655,8 +655,9 @@ The plan on paper found four limits that the earlier studies did not state.
   the pfet row ends there and keeps 0.21 um from the pfet gate ends: it fits over the 0.42 um
   precharge pfets (gate ends at 2.06 um) and over nfet-only columns, not over 0.65 um pfets (gate
   ends at 2.29 um).
-- With the single foot the evaluation path alone takes all three tracks. DB joins the DB inverter
-  to MN7, RB joins MN11 to RB1 and SB joins MN12 to the SB contact, and the three spans overlap. The
+- With the single foot and the DB inverter beside the SB end, the evaluation path alone takes all
+  three tracks. DB joins the DB inverter to MN7, RB joins MN11 to RB1 and SB joins MN12 to the SB
+  contact, and the three spans overlap. The
   li1 lanes above the precharge pfets are cut by their VPWR contact, and the row gap holds the FOOT
   wire and the clock and gate pads.
 - The retention columns can be ordered so that all six latch nets leave them on one side: MN14 and

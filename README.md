@@ -30,9 +30,11 @@ typical corner's tables (`doc/characterisation.rst`).
 The IMD flip-flop slidx_ntv__dfxbp_1 has a schematic, proven at tt, ss, ff, sf and fs
 (`doc/imd_flop.rst`). Each of its precharge devices is two pfets in series, and its retention
 devices MN14 and MN15 are two fingers each, the fewest that meet the hold row on the schematic. It
-is not drawn yet. Section 7 of that page gives the three layout studies; the last finds six or more
+is not drawn yet. Section 7 of that page gives the four layout studies. The third finds six or more
 signal nets crossing one cut of every column order tried, against six routing paths in the
-template's rows with three inner met1 tracks.
+template's rows with three inner met1 tracks; the fourth finds that the evaluation path alone takes
+all three tracks, and that a split clocked foot, which would ease it, breaks the setup rule of the
+characteriser.
 dfxbp_2, xor2_2, xnor2_2, xor3_2, eq2_1 and eq2_2 are not designed yet. Each missing cell stands
 as a row in `signoff/pending`.
 
