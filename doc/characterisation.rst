@@ -108,20 +108,22 @@ fan-out of one is the least input capacitance of any pin. The loads of an output
 ratios from that fan-out to the output's max_capacitance, which is 16 fan-outs for each unit of
 drive. The slews run in six equal ratios from the least output slew that any arc gives at a
 fan-out of one to the greatest that any arc gives at its max_capacitance. Index values are rounded
-to three digits before they are simulated. The index of xor2_1 and xnor2_1 is given below.
+to three digits before they are simulated. xor2_1, xnor2_1 and xor3_1 share one index at each
+corner, which the committed Liberty files under ``lib/`` hold as given below.
 
 =============  ============  =================================  ===================================
 corner         fan-out of    slew index (ns)                    load index (fF)
                one (fF)
 =============  ============  =================================  ===================================
-tt_025C_0v40   3.31          93.9, 174, 321, 594, 1100, 2030    3.31, 5.76, 10, 17.5, 30.4, 53
-ss_000C_0v36   3.15          1870, 3410, 6220, 11300, 20700,    3.15, 5.48, 9.55, 16.6, 28.9, 50.4
-                             37700
-ff_100C_0v44   3.79          3.15, 5.41, 9.31, 16, 27.5, 47.2   3.79, 6.6, 11.5, 20, 34.8, 60.6
+tt_025C_0v40   2.85          80.1, 152, 289, 549, 1040, 1980    2.85, 4.96, 8.64, 15, 26.2, 45.6
+ss_000C_0v36   2.69          1560, 2890, 5370, 9970, 18500,     2.69, 4.68, 8.15, 14.2, 24.7, 43
+                             34300
+ff_100C_0v44   3.19          3.1, 5.16, 8.6, 14.3, 23.8, 39.7   3.19, 5.55, 9.67, 16.8, 29.3, 51
 =============  ============  =================================  ===================================
 
-Every delay and slew table is 6 by 6, and so is every internal_power table. Each combinational
-cell has four timing groups and four internal_power groups, and four leakage states.
+Every delay and slew table is 6 by 6, and so is every internal_power table. xor2_1 and xnor2_1
+each have four timing groups, four internal_power groups and four leakage states. xor3_1 has 12
+timing groups, 12 internal_power groups and 8 leakage states.
 
 5. Sequential cells
 ===================

@@ -405,9 +405,9 @@ confirmed on the extracted netlist, which waits for the layout.
 5. Schematic proof
 ==================
 
-``tclsh studies/flop/proof.tcl`` runs the following at tt, ss, ff, sf and fs, each corner as its
-own process, and fails unless every item passes or stands as a ``miss:proof:`` row of
-``signoff/pending``.
+``tclsh studies/flop/proof.tcl`` runs the following at tt, ss and ff, and at sf and fs at 0 °C,
+0.36 V, each corner as its own process, and fails unless every item passes or stands as a
+``miss:proof:`` row of ``signoff/pending``.
 
 =============  ===========================================================================
 item           passes when

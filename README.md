@@ -27,14 +27,15 @@ All three have Liberty at tt_025C_0v40, ss_000C_0v36 and ff_100C_0v44 under `lib
 characterised on the netlists that `signoff extract` writes, and Verilog models whose specify delays come from the
 typical corner's tables (`doc/characterisation.rst`).
 
-The IMD flip-flop slidx_ntv__dfxbp_1 has a schematic, proven at tt, ss, ff, sf and fs
-(`doc/imd_flop.rst`). Each of its precharge devices is two pfets in series, and its retention
-devices MN14 and MN15 are two fingers each, the fewest that meet the hold row on the schematic. It
-is not drawn yet. Section 7 of that page gives the four layout studies. The third finds six or more
-signal nets crossing one cut of every column order tried, against six routing paths in the
-template's rows with three inner met1 tracks; the fourth finds that the evaluation path alone takes
-all three tracks, and that a split clocked foot, which would ease it, breaks the setup rule of the
-characteriser.
+The IMD flip-flop slidx_ntv__dfxbp_1 has a schematic, proven at tt, ss and ff, and at sf and fs at
+0 °C, 0.36 V (`doc/imd_flop.rst`). At fs, 100 °C, 0.36 V xor2_1, xnor2_1 and xor3_1 give wrong
+outputs for some input vectors, and at fs, 100 °C flops wired Q to D lose data. Each of the flop's
+precharge devices is two pfets in series, and its retention devices MN14 and MN15 are two fingers
+each, the fewest that meet the hold row on the schematic. It is not drawn yet. Section 7 of that
+page gives the four layout studies. The third finds six or more signal nets crossing one cut of
+every column order tried, against six routing paths in the template's rows with three inner met1
+tracks; the fourth finds that the evaluation path alone takes all three tracks, and that a split
+clocked foot, which would ease it, breaks the setup rule of the characteriser.
 dfxbp_2, xor2_2, xnor2_2, xor3_2, eq2_1 and eq2_2 are not designed yet. Each missing cell stands
 as a row in `signoff/pending`.
 
@@ -95,7 +96,7 @@ replaced by another.
 | `studies/flop/`             | schematic proof of the flop and its two readings |
 | `benches/imd/`              | flop benches (capture, long phases, power-up, hold) |
 | `tests/faults/`             | planted faults, applied as patches to copies |
-| `checks/vectors/`           | function check at tt, ss, ff, sf and fs    |
+| `checks/vectors/`           | function check at tt, ss and ff, and at sf and fs at 0 °C, 0.36 V |
 | `checks/lvtn_hvtp/`         | lvtn.9 check on abutment arrays             |
 | `checks/pin_access/`        | OpenROAD pin-access run                     |
 | `block/`                    | SECDED block: netlist generator, flow settings, dont_touch scripts, summary and testbench |
