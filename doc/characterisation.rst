@@ -104,12 +104,14 @@ rerun at a quarter of the step moved by 0.0065 % (``tests/char.test``, ``quarter
 ===============
 
 The index of a corner is chosen from the probes of every cell in the library at that corner. The
-fan-out of one is the least input capacitance of any pin. The loads of an output run in six equal
-ratios from that fan-out to the output's max_capacitance, which is 16 fan-outs for each unit of
-drive. The slews run in six equal ratios from the least output slew that any arc gives at a
-fan-out of one to the greatest that any arc gives at its max_capacitance. Index values are rounded
-to three digits before they are simulated. xor2_1, xnor2_1 and xor3_1 share one index at each
-corner, which the committed Liberty files under ``lib/`` hold as given below.
+fan-out of one is the least input capacitance that the probes give of any pin. The Liberty files
+take their pin capacitances from the tables deck, so their least ``rise_capacitance`` or
+``fall_capacitance`` can lie a little below it (2.82 against 2.85 fF at tt). The loads of an output
+run in six equal ratios from that fan-out to the output's max_capacitance, which is 16 fan-outs for
+each unit of drive. The slews run in six equal ratios from the least output slew that any arc gives
+at a fan-out of one to the greatest that any arc gives at its max_capacitance. Index values are
+rounded to three digits before they are simulated. xor2_1, xnor2_1 and xor3_1 share one index at
+each corner, which the committed Liberty files under ``lib/`` hold as given below.
 
 =============  ============  =================================  ===================================
 corner         fan-out of    slew index (ns)                    load index (fF)
